@@ -1,0 +1,49 @@
+* ac: small-signal gain of every code, steps, bandwidth at the top code, follower gain
+* Figures: gain_max_db (code 12, 1 MHz), step_min_db and step_max_db (over the 12 steps; a
+* negative step means the code order is not monotonic), bw_mhz (-3 dB at code 12),
+* fvf_gain (follower Vx/Vg at code 12, 1 MHz, review R1), gain_min_db (code 0).
+.param vdd=1.8 code=12
+.include benches/fixture.spice
+.include benches/pins_code.spice
+.include netlist/agrella.spice
+Vsp sp cm dc 0 ac 0.5
+Vsn sn cm dc 0 ac 0.5 180
+.control
+set wr_singlescale
+let gains = vector(13)
+let c = 0
+while c < 13
+  alterparam code = $&c
+  reset
+  ac dec 20 1e5 2e9
+  let av = vdb(outp, outn)
+  meas ac g1m find av at=1e6
+  let gains[c] = g1m
+  if c = 12
+    meas ac bw3 when av=g1m-3 fall=1
+    let fvf = mag(v(xdut.xcore.xp) - v(xdut.xcore.xn)) / mag(v(xdut.gp) - v(xdut.gn))
+    meas ac fvf1m find fvf at=1e6
+  end
+  let c = c + 1
+end
+let steps = vector(12)
+let k = 0
+while k < 12
+  let steps[k] = gains[k+1] - gains[k]
+  let sk = steps[k]
+  echo "step_$&k = $&sk"
+  let k = k + 1
+end
+let smin = vecmin(steps)
+let smax = vecmax(steps)
+let bwm = bw3/1e6
+let gtop = gains[12]
+let gbot = gains[0]
+echo "gain_max_db = $&gtop"
+echo "gain_min_db = $&gbot"
+echo "step_min_db = $&smin"
+echo "step_max_db = $&smax"
+echo "bw_mhz = $&bwm"
+echo "fvf_gain = $&fvf1m"
+.endc
+.end

@@ -1,0 +1,28 @@
+* Application fixture shared by the Agrella benches (bench side only, outside the IP).
+* Models the use the specification describes: a 200 ohm differential source at 0.9 V common
+* mode, 200 fF on each output, 20 uA into ibias from the supply, and the DUT.
+* The deck defines the parameters vdd, vid (differential AC amplitude, V), and the pin sources
+* that drive gsrc0..gsrc11 (each reaches its pin through 1 kohm, as from the gain logic).
+Vdd  vdd 0 {vdd}
+Ibias vdd ibias 20u
+Vcm  cm 0 0.9
+* The differential source: two legs of 100 ohm, driven in opposite phase.
+Rsp  sp inp 100
+Rsn  sn inn 100
+* Gain pins through 1 kohm.
+Rg0  gsrc0 g0 1k
+Rg1  gsrc1 g1 1k
+Rg2  gsrc2 g2 1k
+Rg3  gsrc3 g3 1k
+Rg4  gsrc4 g4 1k
+Rg5  gsrc5 g5 1k
+Rg6  gsrc6 g6 1k
+Rg7  gsrc7 g7 1k
+Rg8  gsrc8 g8 1k
+Rg9  gsrc9 g9 1k
+Rg10 gsrc10 g10 1k
+Rg11 gsrc11 g11 1k
+Xdut vdd 0 inp inn outp outn ibias g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 agrella
+* The next stage: 200 fF on each output.
+Cl1  outp 0 200f
+Cl2  outn 0 200f
