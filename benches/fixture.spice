@@ -1,10 +1,13 @@
 * Application fixture shared by the Agrella benches (bench side only, outside the IP).
 * Models the use the specification describes: a 200 ohm differential source at 0.9 V common
 * mode, 200 fF on each output, 20 uA into ibias from the supply, and the DUT.
-* The deck defines the parameters vdd, vid (differential AC amplitude, V), and the pin sources
-* that drive gsrc0..gsrc11 (each reaches its pin through 1 kohm, as from the gain logic).
-Vdd  vdd 0 {vdd}
-Ibias vdd ibias 20u
+* The deck defines the parameter vdd and the pin sources that drive gsrc0..gsrc11 (each reaches
+* its pin through 1 kohm, as from the gain logic), and the signal sources Vsp (sp to cm) and Vsn
+* (sn to cm). The supply and the bias current start at vdd0/vdd of their value and ramp to it in
+* tramp (defaults: already there; the startup bench ramps them from 0).
+.param vdd0={vdd} tramp=1n
+Vdd  vdd 0 dc {vdd} pwl(0 {vdd0} {tramp} {vdd})
+Ibias vdd ibias dc 20u pwl(0 {20u*vdd0/vdd} {tramp} 20u)
 Vcm  cm 0 0.9
 * The differential source: two legs of 100 ohm, driven in opposite phase.
 Rsp  sp inp 100

@@ -543,6 +543,32 @@ def worst(results) -> tuple[object, float]:
     return code, float(val)
 
 
+def tone_amplitude(t, v, f0, *, start, stop, n=None) -> float:
+    """Peak amplitude (volts) of the tone f0 in v(t) over the last whole number of
+    f0 periods inside [start, stop] (coherent, rectangular window)."""
+    s = _uniform_spectrum(t, v, f0, start, stop, n, "rect", True, "cubic", f_max=16 * f0)
+    return math.sqrt(s.tone_power(f0))
+
+
+def gain_db(t, vout, vin, f0, *, start, stop) -> float:
+    """Gain in dB at f0 from vin to vout over one window (ratio of the two tones'
+    amplitudes, each measured as tone_amplitude)."""
+    a_in = tone_amplitude(t, vin, f0, start=start, stop=stop)
+    if not a_in > 0:
+        raise ValueError("no input tone in the window")
+    return 20.0 * math.log10(tone_amplitude(t, vout, f0, start=start, stop=stop) / a_in)
+
+
+def step_errors(gains, nominal=1.0) -> tuple[float, float, float]:
+    """From gains (dB) of consecutive codes, lowest first: (smallest step,
+    largest step, largest |step - nominal|), all in dB."""
+    g = [float(x) for x in gains]
+    if len(g) < 2:
+        raise ValueError("need the gains of at least two codes")
+    steps = [b - a for a, b in zip(g, g[1:])]
+    return min(steps), max(steps), max(abs(x - nominal) for x in steps)
+
+
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
@@ -585,6 +611,17 @@ def _parser() -> argparse.ArgumentParser:
     s2.add_argument("--f0", type=float, required=True, help="tone frequency, Hz")
     common(s2)
 
+    s4 = sub.add_parser("gain", help="tone gain in one or more time windows")
+    s4.add_argument("file")
+    s4.add_argument("--out", required=True, help='output vector or "v(a)-v(b)"')
+    s4.add_argument("--in", dest="inp", required=True, help='input vector or "v(a)-v(b)"')
+    s4.add_argument("--f0", type=float, required=True, help="tone frequency, Hz")
+    s4.add_argument("--windows", nargs="+", required=True,
+                    help="START:STOP in seconds, one per code, lowest code first")
+    s4.add_argument("--steps", action="store_true",
+                    help="also print the steps between consecutive windows")
+    s4.add_argument("--plot", default=None, help="plot name or index (default: last)")
+
     s3 = sub.add_parser("im3", help="two-tone IM3 of one file")
     s3.add_argument("file")
     s3.add_argument("--f1", type=float, required=True)
@@ -613,8 +650,29 @@ def main(argv=None) -> int:
             for code, path in zip(args.codes, args.files):
                 results[code] = _measure_file(path, args).sfdr_dbc
                 lines.append(_emit(f"sfdr_dbc_code_{code}", results[code]))
+                lines.append(_emit(f"vout_mvppd_code_{code}", _measure_file(path, args).vout_mvppd))
             code, val = worst(results)
-            lines += [_emit("sfdr_min_dbc", val), f"worst_code = {code}"]
+            lines += [_emit("sfdr_min_dbc", val), f"worst_code = {code}",
+                      _emit("sfdr_low_dbc", results[min(results)])]
+        elif args.cmd == "gain":
+            plot = select_plot(read_raw(args.file), args.plot)
+            t, vo = get_signal(plot, args.out)
+            _, vi = get_signal(plot, args.inp)
+            gains = []
+            for w in args.windows:
+                try:
+                    a, b = (float(x) for x in w.split(":"))
+                except ValueError:
+                    raise ValueError(f"window {w!r} is not START:STOP") from None
+                gains.append(gain_db(t, vo, vi, args.f0, start=a, stop=b))
+            if len(gains) == 1:
+                lines.append(_emit("gain_db", gains[0], ".4f"))
+            else:
+                lines += [_emit(f"gain_db_{k}", g, ".4f") for k, g in enumerate(gains)]
+            if args.steps:
+                smin, smax, serr = step_errors(gains)
+                lines += [_emit("step_min_db", smin, ".4f"), _emit("step_max_db", smax, ".4f"),
+                          _emit("step_err_db", serr, ".4f")]
         else:
             plot = select_plot(read_raw(args.file), args.plot)
             t, v = get_signal(plot, args.signal)

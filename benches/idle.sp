@@ -1,0 +1,56 @@
+* idle: supply current, output offset and output compliance with no signal, pins stepped
+* through the 13 codes in one transient (code n from n*tc to (n+1)*tc, tc = 200 ns; the pins rise
+* with 200 ps edges through the fixture's 1 kohm). Figures:
+*   idd_ma: the largest over codes of the mean supply current in the last 100 ns of the code
+*           (from the transient: a failed operating point would pass for one);
+*   vos_mv: mean v(outp)-v(outn) at code 12, signed;
+*   compliance_mv: Vout,min - (V_B + Vdsat) of the always-on segment's output cascode, with
+*           Vout,min = 0.825 V (the trough at 300 mVppd) and V_B the cascode's source, from the
+*           operating point (review R3; the budget asks for >= 50 mV);
+*   vocm_idle_mv: the largest |output common mode - 0.9 V| over the codes.
+.param vdd=1.8 tc=200n
+.include benches/fixture.spice
+.include netlist/agrella.spice
+Vsp sp cm dc 0
+Vsn sn cm dc 0
+Vgs0 gsrc0 0 pwl(0 0 {1*tc} 0 {1*tc+200p} {vdd})
+Vgs1 gsrc1 0 pwl(0 0 {2*tc} 0 {2*tc+200p} {vdd})
+Vgs2 gsrc2 0 pwl(0 0 {3*tc} 0 {3*tc+200p} {vdd})
+Vgs3 gsrc3 0 pwl(0 0 {4*tc} 0 {4*tc+200p} {vdd})
+Vgs4 gsrc4 0 pwl(0 0 {5*tc} 0 {5*tc+200p} {vdd})
+Vgs5 gsrc5 0 pwl(0 0 {6*tc} 0 {6*tc+200p} {vdd})
+Vgs6 gsrc6 0 pwl(0 0 {7*tc} 0 {7*tc+200p} {vdd})
+Vgs7 gsrc7 0 pwl(0 0 {8*tc} 0 {8*tc+200p} {vdd})
+Vgs8 gsrc8 0 pwl(0 0 {9*tc} 0 {9*tc+200p} {vdd})
+Vgs9 gsrc9 0 pwl(0 0 {10*tc} 0 {10*tc+200p} {vdd})
+Vgs10 gsrc10 0 pwl(0 0 {11*tc} 0 {11*tc+200p} {vdd})
+Vgs11 gsrc11 0 pwl(0 0 {12*tc} 0 {12*tc+200p} {vdd})
+.control
+op
+let vb = v(xdut.xcore.boaop)
+let vdsc = @m.xdut.xcore.xmcop_ao.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let comp = 1000 * (0.825 - vb - vdsc)
+echo "compliance_mv = $&comp"
+save v(outp) v(outn) i(Vdd)
+tran 1n 2.6u 0 1n
+let idd = 0
+let cmx = 0
+let k = 0
+while k < 13
+  let t0 = k * 200e-9 + 100e-9
+  let t1 = t0 + 100e-9
+  meas tran ia_$&k avg i(Vdd) from=$&t0 to=$&t1
+  meas tran cp_$&k avg v(outp) from=$&t0 to=$&t1
+  meas tran cn_$&k avg v(outn) from=$&t0 to=$&t1
+  let idd = max(idd, -ia_$&k)
+  let cmx = max(cmx, abs((cp_$&k + cn_$&k) / 2 - 0.9))
+  let k = k + 1
+end
+let iddma = idd * 1000
+let vosmv = (cp_12 - cn_12) * 1000
+let cmmv = cmx * 1000
+echo "idd_ma = $&iddma"
+echo "vos_mv = $&vosmv"
+echo "vocm_idle_mv = $&cmmv"
+.endc
+.end

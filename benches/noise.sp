@@ -1,0 +1,29 @@
+* noise: input-referred noise at 10 MHz, maximum gain (code 12), from .noise
+* The source is the fixture's 200 ohm differential source; its noise is included, as the
+* specification's figure is with the 200 ohm source. vn_in_nv = output noise density at 10 MHz
+* divided by the differential gain at 10 MHz (from an .ac run at the same point).
+* Also printed: the output noise (vn_out_nv), and the largest contributors, input-referred, by
+* tools/noise_report.py (run as this bench's post script) from the noise plot written here.
+.param vdd=1.8 code=12
+.include benches/fixture.spice
+.include benches/pins_code.spice
+.include netlist/agrella.spice
+Vsp sp cm dc 0 ac 0.5
+Vsn sn cm dc 0 ac 0.5 180
+.control
+ac lin 1 10e6 10e6
+let avd = mag(v(outp) - v(outn)) / mag(v(sp) - v(sn))
+let av10 = avd
+set gain10 = $&av10
+write ac.raw v(outp) v(outn) v(sp) v(sn)
+noise v(outp, outn) Vsp lin 1 10e6 10e6 1
+setplot noise1
+let vno = onoise_spectrum
+let vni = vno / $gain10 * 1e9
+let vnon = vno * 1e9
+echo "av_10mhz = $gain10"
+echo "vn_out_nv = $&vnon"
+echo "vn_in_nv = $&vni"
+write noise.raw all
+.endc
+.end

@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -60 100 -60 {}
+L 4 100 -60 100 60 {}
+L 4 100 60 -100 60 {}
+L 4 -100 60 -100 -60 {}
+L 4 -120 -40 -100 -40 {}
+L 4 -120 40 -100 40 {}
+L 4 -120 0 -100 0 {}
+L 4 100 -20 120 -20 {}
+L 4 100 20 120 20 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=vdd dir=inout}
+B 5 -122.5 37.5 -117.5 42.5 {name=vss dir=inout}
+B 5 -122.5 -2.5 -117.5 2.5 {name=ibias dir=in}
+B 5 117.5 -22.5 122.5 -17.5 {name=vbp dir=out}
+B 5 117.5 17.5 122.5 22.5 {name=vbn dir=out}
+T {@symname} -100 -85 0 0 0.3 0.3 {}
+T {@name} -100 65 0 0 0.25 0.25 {}
+T {vdd} -95 -46 0 0 0.2 0.2 {}
+T {ibias} -95 -6 0 0 0.2 0.2 {}
+T {vss} -95 34 0 0 0.2 0.2 {}
+T {vbp} 95 -26 0 1 0.2 0.2 {}
+T {vbn} 95 14 0 1 0.2 0.2 {}
