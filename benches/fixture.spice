@@ -4,10 +4,15 @@
 * The deck defines the parameter vdd and the pin sources that drive gsrc0..gsrc11 (each reaches
 * its pin through 1 kohm, as from the gain logic), and the signal sources Vsp (sp to cm) and Vsn
 * (sn to cm). The supply and the bias current start at vdd0/vdd of their value and ramp to it in
-* tramp (defaults: already there; the startup bench ramps them from 0).
+* tramp (defaults: already there; the startup bench sets vdd0=0 after including this file, and
+* ramps them from 0). No dc value is given:
+* a transient's operating point then starts from the value at t = 0.
 .param vdd0={vdd} tramp=1n
-Vdd  vdd 0 dc {vdd} pwl(0 {vdd0} {tramp} {vdd})
-Ibias vdd ibias dc 20u pwl(0 {20u*vdd0/vdd} {tramp} 20u)
+* A first guess for the operating point: the 1 Mohm res_xhigh_po gate resistors' voltage
+* coefficient can overflow when Newton starts far away.
+.nodeset v(xdut.vgate)=1.3 v(xdut.gp)=1.3 v(xdut.gn)=1.3
+Vdd  vdd 0 pwl(0 {vdd0} {tramp} {vdd})
+Ibias vdd ibias pwl(0 {20u*vdd0/vdd} {tramp} 20u)
 Vcm  cm 0 0.9
 * The differential source: two legs of 100 ohm, driven in opposite phase.
 Rsp  sp inp 100

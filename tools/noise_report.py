@@ -8,7 +8,7 @@ one total per device, e.g. 'onoise.m.xdut.xcore.xm2p_0.msky130_fd_pr__nfet_01v8'
 
 Devices are grouped by instance: a kit device's inner element is folded into its instance
 (xrs1.rbody and xrs1.rhead -> xrs1), and unit instances that differ only in a trailing index
-are one group (xm2p_0 .. xm2p_49 -> xm2p). Group densities add in power. Each group is
+are one group (xm2p_0, xm2p[1] .. xm2p[59] -> xm2p). Group densities add in power. Each group is
 divided by the differential gain, so the figures are input-referred, in nV/rtHz.
 
 Prints 'vn_top<k>_nv = value' for the five largest groups with a line naming each, and
@@ -55,7 +55,7 @@ def group_name(kind, dev):
         dev = re.sub(r"\.m[a-z0-9_]+$", "", dev)      # the kit's inner M element
     elif kind == "r":
         dev = re.sub(r"\.r[a-z0-9_]+$", "", dev)      # rbody / rhead of a kit resistor
-    return re.sub(r"_\d+$", "", dev)
+    return re.sub(r"(_\d+|\[\d+\])$", "", dev)
 
 
 def group_terms(terms):

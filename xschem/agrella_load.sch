@@ -18,8 +18,10 @@ resistance (the partners' ro must be >= 30 RL; with L=1 the gain at ss 85 C fell
 nf=2 halves each unit's drain area (less C on the output).} -40 -100 0 0 0.3 0.3 {}
 T {MPAp, MPAn[0:14]: 15 always-on units.
 MPTp, MPTn: the trim, gate vcmfb (the CMFB's ~10 % of full scale,
-~60 uA): one pfet_01v8_lvt W=2 L=0.5 each, small so that its gate adds
-little C at vcmfb (the Miller caps then split the poles); ro ~100 kohm.} 3600 -100 0 0 0.3 0.3 {}
+~60 uA): one pfet_01v8_lvt W=4 L=0.5 each, small so that its gate adds
+little C at vcmfb (the Miller caps then split the poles); ro ~100 kohm.
+W=4 puts its Vsg at 60 uA near the CMFB mirror's, so the CMFB needs
+little differential input: the output common-mode error stays small.} 3600 -100 0 0 0.3 0.3 {}
 T {RL: two strings of two res_high_po W=2 L=13.5
 in parallel (~2.4 kohm): M RL/RS = 3.5 (10.9 dB)
 before the follower and load losses (~0.9 dB).} 4360 -100 0 0 0.3 0.3 {}
@@ -296,7 +298,7 @@ C {devices/lab_pin.sym} 3720 -870 0 1 {name=l9 lab=outp}
 C {devices/lab_pin.sym} 3680 -900 0 0 {name=l10 lab=vbp}
 C {devices/lab_pin.sym} 3720 -930 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 3720 -900 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -900 0 0 {name=MPTp W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -900 0 0 {name=MPTp W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -870 0 1 {name=l13 lab=outp}
 C {devices/lab_pin.sym} 3980 -900 0 0 {name=l14 lab=vcmfb}
 C {devices/lab_pin.sym} 4020 -930 0 1 {name=l15 lab=vdd}
@@ -306,7 +308,7 @@ C {devices/lab_pin.sym} 3720 -390 0 1 {name=l17 lab=outn}
 C {devices/lab_pin.sym} 3680 -420 0 0 {name=l18 lab=vbp}
 C {devices/lab_pin.sym} 3720 -450 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 3720 -420 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -420 0 0 {name=MPTn W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -420 0 0 {name=MPTn W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -390 0 1 {name=l21 lab=outn}
 C {devices/lab_pin.sym} 3980 -420 0 0 {name=l22 lab=vcmfb}
 C {devices/lab_pin.sym} 4020 -450 0 1 {name=l23 lab=vdd}

@@ -12,20 +12,26 @@ T {Follower half at I1/10 (36 uA): M1R nfet_01v8_lvt W=4.8 L=0.35
 (48 x 36/360), body tied to its source xr as in the core.
 MI1R[0:6]: 7 PMOS units (6 to M1R, 1 to the level shift);
 PMOS unit pfet_01v8_lvt W=4 L=2 nf=2 as in the core.
-M2R[0:5]: 6 unit mirror devices nfet_01v8 W=0.5 L=1.2 (36 uA).
+M2R[0:6]: 7 unit mirror devices nfet_01v8 W=0.5 L=1.2 (42 uA:
+36 from M1R and 6 from the vcasn branch, 6 uA a unit as in the core).
 Same 0.15 V level shift as the core: RLSR res_high_po W=0.69 L=52,
 MLSR[0:2] 3 bias units, CLSR cap_mim_m3_1 14 x 14 um.} -100 -160 0 0 0.3 0.3 {}
 T {Reference: 20 res_high_po W=0.35 L=20 units,
-tap after 9: ref = 0.55 y1r, mid-window.} 820 -160 0 0 0.3 0.3 {}
+tap after 9: ref = 0.55 y1r. With node A following X (vcasn below),
+0.6 y1r gave the best least SFDR at code 0 over the corners (46 dBc)
+but left the output cascodes out of saturation at the 0.825 V trough at
+ss (compliance -28 mV); 0.55 y1r: 45 dBc least, compliance restored.} 820 -160 0 0 0.3 0.3 {}
 T {Servo stage 1: pfet_01v8_lvt pair MPA/MPB W=4 L=1 on a 2-unit
 vbp tail MST[0:1] (12 uA), xr on the diode side;
 NMOS mirror MNA/MNB nfet_01v8 W=2 L=2.
 Stage 2: MN2 nfet_01v8 W=2 L=0.5 common source, MP2[0:1]
 2 PMOS units load; CM cap_mim_m3_1 20 x 20 um (~0.8 pF)
 Miller cap between vgate and s1.} 1500 -160 0 0 0.3 0.3 {}
-T {vcasn: 1 PMOS unit MCB0 into two diode
-nfet_01v8_lvt W=2 L=0.5 (MCB1, MCB2):
-cascode replica over an A-level diode.} 2700 -160 0 0 0.3 0.3 {}
+T {vcasn: 1 PMOS unit MCB0 (6 uA) into a diode-connected cascode
+replica MCB1 nfet_01v8_lvt W=1.5 L=0.5 (one unit's share of a segment
+cascode) over a switch replica MCB2 nfet_01v8 W=1 L=0.15 (gate vdd)
+into xr: vcasn = X + Vgs,casc + Vds,sw, so each segment's node A sits
+at the feedback devices' drain voltage X and M3 copies M2 at equal Vds.} 2700 -160 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -500 -860 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -500 -820 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -480 -780 0 0 {name=p3 lab=vbp}
@@ -43,7 +49,7 @@ C {devices/lab_pin.sym} 20 -470 0 1 {name=l5 lab=y1r}
 C {devices/lab_pin.sym} -20 -440 0 0 {name=l6 lab=vgr}
 C {devices/lab_pin.sym} 20 -410 0 1 {name=l7 lab=xr}
 C {devices/lab_pin.sym} 20 -440 0 1 {name=l8 lab=xr}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -240 0 0 {name=M2R[0:5] W=0.5 L=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -240 0 0 {name=M2R[0:6] W=0.5 L=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l9 lab=xr}
 C {devices/lab_pin.sym} -20 -240 0 0 {name=l10 lab=y2r}
 C {devices/lab_pin.sym} 20 -210 0 1 {name=l11 lab=vss}
@@ -111,13 +117,13 @@ C {devices/lab_pin.sym} 2820 -690 0 1 {name=l58 lab=vcasn}
 C {devices/lab_pin.sym} 2780 -720 0 0 {name=l59 lab=vbp}
 C {devices/lab_pin.sym} 2820 -750 0 1 {name=l60 lab=vdd}
 C {devices/lab_pin.sym} 2820 -720 0 1 {name=l61 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 -520 0 0 {name=MCB1 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 -520 0 0 {name=MCB1 W=1.5 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -550 0 1 {name=l62 lab=vcasn}
 C {devices/lab_pin.sym} 2780 -520 0 0 {name=l63 lab=vcasn}
 C {devices/lab_pin.sym} 2820 -490 0 1 {name=l64 lab=cb}
 C {devices/lab_pin.sym} 2820 -520 0 1 {name=l65 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 -320 0 0 {name=MCB2 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -320 0 0 {name=MCB2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -350 0 1 {name=l66 lab=cb}
-C {devices/lab_pin.sym} 2780 -320 0 0 {name=l67 lab=cb}
-C {devices/lab_pin.sym} 2820 -290 0 1 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 2780 -320 0 0 {name=l67 lab=vdd}
+C {devices/lab_pin.sym} 2820 -290 0 1 {name=l68 lab=xr}
 C {devices/lab_pin.sym} 2820 -320 0 1 {name=l69 lab=vss}
