@@ -8,6 +8,7 @@
 *           Vout,min = 0.825 V (the trough at 300 mVppd) and V_B the cascode's source, from the
 *           operating point (review R3; the budget asks for >= 50 mV);
 *   vocm_idle_mv: the largest |output common mode - 0.9 V| over the codes.
+* The deck fails if gp and gn are more than 5 mV from vgate when the first window opens (0.1 us).
 .param vdd=1.8 tc=200n
 .include benches/fixture.spice
 .include netlist/agrella.spice
@@ -31,8 +32,21 @@ let vb = v(xdut.xcore.boaop)
 let vdsc = @m.xdut.xcore.xmcop_ao.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let comp = 1000 * (0.825 - vb - vdsc)
 echo "compliance_mv = $&comp"
-save v(outp) v(outn) i(Vdd)
+save v(outp) v(outn) i(Vdd) v(xdut.gp) v(xdut.gn) v(xdut.vgate)
 tran 1n 2.6u 0 1n
+meas tran gpa avg v(xdut.gp) from=0.1u to=0.2u
+meas tran gna avg v(xdut.gn) from=0.1u to=0.2u
+meas tran vga avg v(xdut.vgate) from=0.1u to=0.2u
+let dgp = abs(gpa - vga)
+let dgn = abs(gna - vga)
+if dgp > 5e-3
+  echo "gate gp is not settled at the window: the run is void"
+  let void = gate_not_settled_gp
+end
+if dgn > 5e-3
+  echo "gate gn is not settled at the window: the run is void"
+  let void = gate_not_settled_gn
+end
 let idd = 0
 let cmx = 0
 let k = 0

@@ -52,3 +52,33 @@ corner, netlist). All runs below are `signoff sim` runs on the schematic netlist
 - Cause: a slip in the deck: each leg's amplitude was vid/2 with vid taken as the peak-to-peak
   value, so the differential peak-to-peak was twice the target.
 - Fix: vid is the differential peak, 0.15 V / gain. sfdr bench, tt: 299.0-299.9 mVppd.
+
+## F8. Output cascodes out of saturation at the trough at ss (compliance)
+- Seen: idle bench, ss_hot and ss_cold: compliance_mv -28 and -15 (0.825 V - V_B - Vdsat of
+  the always-on segment's output cascode), after node A was made to follow X with X at 0.6 Y1r.
+- Cause: at ss, X sits ~0.68 V (Vgs2 is large), and the stack A + Vds,sw + Vdsat,casc left no
+  room under the 0.825 V trough; the output common mode was also 16 mV low (CMFB offset).
+- Fix: reference 0.55 Y1r (X ~0.62 V at ss), and the trim device W=4 so that the CMFB balances
+  near its own mirror voltage. Experiment runs (code 0, ss_hot/ss_cold/tt/ff_hot): compliance
+  28/73/92/102 mV. ss_hot stays under the plan's 50 mV budget line (positive: the cascode stays
+  in saturation at the trough); not a row of the specification. See the README for the run.
+
+## F9. Startup bench: the gates were not settled at 120 us at ss -40 C
+- Seen: startup bench, ss_cold: gp 7 mV below vgate when the window opened at 120.15 us.
+- Cause: tau of the gate network ~21 us there (high R, high C), and 5 mV out of 1.37 V needs
+  5.6 tau after the replica has settled.
+- Fix (bench): the tone starts at 160 us. The first version also never started from 0 V: the
+  fixture's supply had a dc value, which the transient's operating point used, and the deck's
+  vdd0=0 came before the fixture's default and lost; both corrected (the startup bench now
+  shows vdd = 0 in its initial solution).
+
+## F10. Operating point: res_xhigh_po overflow
+- Seen: stab bench, tt: "Error: 1.88e+255 out of range" in the 1 Mohm gate resistors during
+  the first Newton attempt (gmin stepping then converged, but the error voids the run).
+- Cause: the kit's res_xhigh_po voltage coefficient is evaluated far from the solution.
+- Fix (bench): a .nodeset of vgate, gp and gn at 1.3 V in the fixture.
+
+## Note: model checks outside signoff
+Decks run by hand without ngspice's "ngbehavior=hsa" (set by signoff's .spiceinit) bin the
+multi-finger L=0.15 switches differently and stop with "u0 ... is not positive" at -40 C. Runs
+made through signoff, and by hand with the same .spiceinit, bin them correctly.
