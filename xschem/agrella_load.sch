@@ -321,3 +321,13 @@ C {sky130_fd_pr/res_high_po.sym} 4400 -420 2 0 {name=RL1[0:1] W=2 L=13.5 model=r
 C {devices/lab_pin.sym} 4400 -450 0 1 {name=l28 lab=outp,rl1}
 C {devices/lab_pin.sym} 4400 -390 0 1 {name=l29 lab=rl1,outn}
 C {devices/lab_pin.sym} 4420 -420 0 1 {name=l30 lab=vss}
+T {Estimated wire loads (plain capacitors standing for the wiring):
+CW_outp/CW_outn 30 fF on each output: the net runs along the core's column
+of 13 output cascodes (~100 um), to the load's partner switches, RL, the
+CMFB's sense resistors and the pin: ~250 um of metal at ~0.12 fF/um.} 4700 -1500 0 0 0.3 0.3 {}
+C {devices/capa.sym} 4800 -1200 0 0 {name=CW_outp m=1 value=30f}
+C {devices/lab_pin.sym} 4800 -1230 0 1 {name=lcw1 lab=outp}
+C {devices/lab_pin.sym} 4800 -1170 0 1 {name=lcw2 lab=vss}
+C {devices/capa.sym} 5000 -1200 0 0 {name=CW_outn m=1 value=30f}
+C {devices/lab_pin.sym} 5000 -1230 0 1 {name=lcw3 lab=outn}
+C {devices/lab_pin.sym} 5000 -1170 0 1 {name=lcw4 lab=vss}

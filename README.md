@@ -30,7 +30,9 @@ w(0) = 0.2512; segment k carries 10^(-(k-1)/20) - 10^(-k/20) of the output curre
 
 ## Results
 
-RESULTS_TABLE
+<!-- results start -->
+(filled from the sign-off run)
+<!-- results end -->
 
 ## Pins
 

@@ -17,7 +17,7 @@ latest whole run are in the README's results table.
 | R8 amplifier ranges at ss_cold | each amplifier's output margin to its rails, vdd - vgate, every corner | stab bench margin_cmfb_mv, margin_servo_mv, vdd_minus_vgate_mv; lvt pair in the CMFB, two-stage replica servo | printed at every corner (signoff run) |
 | R9 SFDR tone sized from nominal gain | vout_mvppd within 300 +/- 10 mVppd at every code run | sfdr and sfdr_codes benches size the tone from an .ac run of the code; tools/spectrum.py prints vout_mvppd_code_N | printed; see the run logs |
 | lesser: CI time | CI within 30 minutes | .ci/run prints its time | measured at the end of the issue (closing note) |
-| lesser: output CM follows input CM; 0.85 and 0.95 V input CM at ss_cold outside CI | datasheet statement; a run outside CI | not run yet | open |
+| lesser: output CM follows input CM; 0.85 and 0.95 V input CM at ss_cold outside CI | datasheet statement; a run outside CI | README pins table states it; one ngspice run outside CI at ss_cold, code 12, schematic netlists of commit b710bee with the fixture's input CM set to 0.85, 0.9 and 0.95 V (op and .ac): output CM 0.847, 0.896, 0.944 V; gain 9.89, 9.84, 9.77 dB | done once, outside CI (the deck is not kept); the datasheet is not built yet |
 | lesser: follower halves couple through RS: break differentially | stab breaks the follower loop differentially | stab bench pm_fvf_dm_deg | done |
 | lesser: complementary switch edges overlap | checked in the codes bench | codes bench node_a_glitch_mv (the smallest segment's node A while the pins move); drivers with strong pull-up, weak pull-down | printed at tt |
 | case 1 of the second review: the follower's common-mode loop is less stable than its differential loop (k = 1 + 2/(gm1 RS)) | the follower loop measured both ways, the lesser margin reported, 60 deg target on both | stab bench: the break at the followers' drains driven differentially (pm_fvf_dm_deg) and in phase (pm_fvf_cm_deg); pm_fvf_deg is the lesser | both above 60 deg at every corner run (tt: 85.7 deg differential, 81.2 deg common mode) |
