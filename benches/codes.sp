@@ -28,19 +28,10 @@ Vgs11 gsrc11 0 pwl(0 0 {12*tc} 0 {12*tc+200p} {vdd})
 .control
 save v(outp) v(outn) v(sp) v(sn) v(xdut.gp) v(xdut.gn) v(xdut.vgate) v(xdut.xcore.a0p) v(xdut.xcore.a0n)
 tran 0.2n 4.55u 0 0.2n
-meas tran gpa avg v(xdut.gp) from=0.15u to=0.2u
-meas tran gna avg v(xdut.gn) from=0.15u to=0.2u
-meas tran vga avg v(xdut.vgate) from=0.15u to=0.2u
-let dgp = abs(gpa - vga)
-let dgn = abs(gna - vga)
-if dgp > 5e-3
-  echo "gate gp is not settled at the window: the run is void"
-  let void = gate_not_settled_gp
-end
-if dgn > 5e-3
-  echo "gate gn is not settled at the window: the run is void"
-  let void = gate_not_settled_gn
-end
+let gc_t0 = 0.15u
+let gc_t1 = 0.2u
+set gc_tag = codes
+.include benches/gate_check.ctl
 let vocm = (v(outp) + v(outn)) / 2
 let exc = 0
 let uns = 0

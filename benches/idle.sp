@@ -34,19 +34,10 @@ let comp = 1000 * (0.825 - vb - vdsc)
 echo "compliance_mv = $&comp"
 save v(outp) v(outn) i(Vdd) v(xdut.gp) v(xdut.gn) v(xdut.vgate)
 tran 1n 2.6u 0 1n
-meas tran gpa avg v(xdut.gp) from=0.1u to=0.2u
-meas tran gna avg v(xdut.gn) from=0.1u to=0.2u
-meas tran vga avg v(xdut.vgate) from=0.1u to=0.2u
-let dgp = abs(gpa - vga)
-let dgn = abs(gna - vga)
-if dgp > 5e-3
-  echo "gate gp is not settled at the window: the run is void"
-  let void = gate_not_settled_gp
-end
-if dgn > 5e-3
-  echo "gate gn is not settled at the window: the run is void"
-  let void = gate_not_settled_gn
-end
+let gc_t0 = 0.1u
+let gc_t1 = 0.2u
+set gc_tag = idle
+.include benches/gate_check.ctl
 let idd = 0
 let cmx = 0
 let k = 0

@@ -27,19 +27,10 @@ foreach c 0 6 12
   reset
   save v(outp) v(outn) v(sp) v(sn) v(xdut.gp) v(xdut.gn) v(xdut.vgate) @m.xdut.xcore.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xm1n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xm2p_0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xm2p_0.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm2n_0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xm2n_0.msky130_fd_pr__nfet_01v8[vdsat]
   tran 0.1n 0.55u 0 0.1n
-  meas tran gpa_$c avg v(xdut.gp) from=0.15u to=0.2u
-  meas tran gna_$c avg v(xdut.gn) from=0.15u to=0.2u
-  meas tran vga_$c avg v(xdut.vgate) from=0.15u to=0.2u
-  let dgp = abs(gpa_$c - vga_$c)
-  let dgn = abs(gna_$c - vga_$c)
-  if dgp > 5e-3
-    echo "gate gp is not settled at the window: the run is void"
-    let void = gate_not_settled_gp
-  end
-  if dgn > 5e-3
-    echo "gate gn is not settled at the window: the run is void"
-    let void = gate_not_settled_gn
-  end
+  let gc_t0 = 0.15u
+  let gc_t1 = 0.2u
+  set gc_tag = c$c
+.include benches/gate_check.ctl
   let w1p = @m.xdut.xcore.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let w1n = @m.xdut.xcore.xm1n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let w2p = @m.xdut.xcore.xm2p_0.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm2p_0.msky130_fd_pr__nfet_01v8[vdsat]

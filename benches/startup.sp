@@ -21,19 +21,10 @@ let dp = v(xdut.gp) - v(xdut.vgate)
 let dn = v(xdut.gn) - v(xdut.vgate)
 meas tran tsp when dp=-5e-3 rise=last to=159.9u
 meas tran tsn when dn=-5e-3 rise=last to=159.9u
-meas tran gpa avg v(xdut.gp) from=160.15u to=160.2u
-meas tran gna avg v(xdut.gn) from=160.15u to=160.2u
-meas tran vga avg v(xdut.vgate) from=160.15u to=160.2u
-let dgp = abs(gpa - vga)
-let dgn = abs(gna - vga)
-if dgp > 5e-3
-  echo "gate gp is not settled at the window: the run is void"
-  let void = gate_not_settled_gp
-end
-if dgn > 5e-3
-  echo "gate gn is not settled at the window: the run is void"
-  let void = gate_not_settled_gn
-end
+let gc_t0 = 160.15u
+let gc_t1 = 160.2u
+set gc_tag = startup
+.include benches/gate_check.ctl
 let tsus = max(tsp, tsn) * 1e6
 echo "settle_us = $&tsus"
 write startup.raw v(outp) v(outn) v(sp) v(sn)

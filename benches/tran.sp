@@ -11,21 +11,10 @@ Vsn sn cm dc 0 sin(0 {-vid/2} 20e6)
 .control
 save v(outp) v(outn) v(sp) v(sn) v(xdut.gp) v(xdut.gn) v(xdut.vgate)
 tran 0.1n 0.55u 0 0.1n
-meas tran gpa avg v(xdut.gp) from=0.15u to=0.2u
-meas tran gna avg v(xdut.gn) from=0.15u to=0.2u
-meas tran vga avg v(xdut.vgate) from=0.15u to=0.2u
-let dgp = abs(gpa - vga)
-let dgn = abs(gna - vga)
-if dgp > 5e-3
-  echo "gate gp is not settled at the window: the run is void"
-  let void = gate_not_settled_gp
-end
-if dgn > 5e-3
-  echo "gate gn is not settled at the window: the run is void"
-  let void = gate_not_settled_gn
-end
-let dgmv = 1000 * max(dgp, dgn)
-echo "gate_offset_mv = $&dgmv"
+let gc_t0 = 0.15u
+let gc_t1 = 0.2u
+set gc_tag = tran
+.include benches/gate_check.ctl
 write tran.raw v(outp) v(outn) v(sp) v(sn)
 .endc
 .end

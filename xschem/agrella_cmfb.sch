@@ -6,7 +6,7 @@ S {}
 E {}
 T {agrella_cmfb: output common-mode loop. The resistive sense vcms of outp/outn is compared
 with vcmi; vcmfb drives the trim units of the load.} -760 -860 0 0 0.4 0.4 {}
-T {Sense: 4 res_high_po W=0.35 L=20
+T {Sense RS[1:4] (outp) and RS[5:8] (outn): 4 res_high_po W=0.35 L=20
 in series per side (~83 kohm, >= 30 RL).
 vcms is the output common mode.} -500 -140 0 0 0.3 0.3 {}
 T {MA, MB: nfet_01v8_lvt W=4 L=1, lvt so the pair works

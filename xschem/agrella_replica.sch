@@ -16,11 +16,12 @@ M2R[0:6]: 7 unit mirror devices nfet_01v8 W=0.5 L=1.2 (42 uA:
 36 from M1R and 6 from the vcasn branch, 6 uA a unit as in the core).
 Same 0.15 V level shift as the core: RLSR res_high_po W=0.69 L=52,
 MLSR[0:2] 3 bias units, CLSR cap_mim_m3_1 14 x 14 um.} -100 -160 0 0 0.3 0.3 {}
-T {Reference: 20 res_high_po W=0.35 L=20 units,
+T {Reference RD[0:19]: 20 res_high_po W=0.35 L=20 units,
 tap after 9: ref = 0.55 y1r. With node A following X (vcasn below),
 0.6 y1r gave the best least SFDR at code 0 over the corners (46 dBc)
 but left the output cascodes out of saturation at the 0.825 V trough at
-ss (compliance -28 mV); 0.55 y1r: 45 dBc least, compliance restored.} 820 -160 0 0 0.3 0.3 {}
+ss (compliance -28 mV); 0.55 y1r: 44.6 dBc least (ss -40 C, sign-off
+run of 515580f), compliance 27.6 mV or more.} 820 -160 0 0 0.3 0.3 {}
 T {Servo stage 1: pfet_01v8_lvt pair MPA/MPB W=4 L=1 on a 2-unit
 vbp tail MST[0:1] (12 uA), xr on the diode side;
 NMOS mirror MNA/MNB nfet_01v8 W=2 L=2.

@@ -11,7 +11,7 @@ latest whole run are in the README's results table.
 | R2 follower window at code 0 | sfdr at code 0 at every corner; least Vds - Vdsat of M1 and M2 printed | sfdr bench: sfdr_low_dbc, win_m1_mv, win_m2_mv; 0.15 V level shift; replica sets X at 0.6 Y1r | sfdr row met at every corner; the stretch row sfdr_low (48 dBc) is not met everywhere (see signoff/pending and the README) |
 | R3 output stack and mirror drain | steps at every corner; least compliance margin printed | ac bench step rows; idle bench compliance_mv; switch pair under per-branch cascodes; vcasn tracks X | met on the schematic (signoff run) |
 | R4 CM loop across the 4:1 load change | stab.pm_cm_deg every code and corner; CM excursion and settling after each step | stab bench (Tian at vcmfb, all 13 codes); codes bench cm_excursion_mv, cm_unsettled_mv; partners switched by the pins; Miller-compensated CMFB | pm_cm met at every corner (65.2 deg least, commit 929dd8f). The codes bench at tt printed a CM excursion of 90 mV right after a step, settled to 0.7 mV within 100 ns: the partners and the segments do not switch at the same instant. Open: the excursion is not yet reduced |
-| R5 gate bias settles in tens of us | startup.gain_db every corner, settling time printed; every transient bench checks gp, gn within 5 mV of vgate | startup bench (supply and bias ramp from 0, tone at 120 us, settle_us); tran, codes, sfdr, sfdr_codes and startup void the run when the gates are off by more than 5 mV | met on the schematic (signoff run) |
+| R5 gate bias settles in tens of us | startup.gain_db every corner, settling time printed; every transient bench checks gp, gn within 5 mV of vgate | startup bench (supply and bias ramp from 0, tone at 120 us, settle_us); tran, codes, idle, sfdr, sfdr_codes and startup include benches/gate_check.ctl, which voids the run when the gates are off by more than 5 mV (tests/test_gate_check.py) | met on the schematic (signoff run) |
 | R6 bandwidth: pole at Y | ac.bw_mhz every corner; Y-pole estimate printed | ac bench bw_mhz; stab bench ugf_fvf_dm_mhz (the follower loop's unity gain, the Y pole's estimate) | met on the schematic (signoff run) |
 | R7 noise sum | noise.vn_in_nv at ss_hot, five largest contributors printed | noise bench with tools/noise_report.py: vn_top1..5_nv, vn_rs_nv (the poly resistors do make noise) | met on the schematic at ss_hot (17.1 nV/rtHz); above the 15 nV/rtHz design target |
 | R8 amplifier ranges at ss_cold | each amplifier's output margin to its rails, vdd - vgate, every corner | stab bench margin_cmfb_mv, margin_servo_mv, vdd_minus_vgate_mv; lvt pair in the CMFB, two-stage replica servo | printed at every corner (signoff run) |
