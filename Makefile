@@ -6,6 +6,9 @@
 #   make typ       every bench at the typical corner through signoff sim; prints the table
 #   make corners   every bench at every corner of the specification; prints the table
 #   make mc        the ac bench over 30 seeded mismatch samples at typical
+#   make crossings the shortest benches at the four crossings (outside the sign-off)
+#   make windows   the devices' saturation margins over the signal, nine corners (schematic)
+#   make mc-stab   the stab bench over 30 seeded mismatch samples at typical
 #   make test      the project's own tests (pytest)
 #   make check     what CI runs: netlists, decks, tests, the whole signoff run, the pending list
 
@@ -65,10 +68,10 @@ build/benches:
 
 # ---- Simulation ----------------------------------------------------------------------------
 CONFIG  := signoff/agrella.toml
-BENCHES := ac noise stab idle sfdr sfdr_codes tran codes startup
+BENCHES := ac noise stab idle sfdr sfdr_codes tran codes cmstep startup
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: typ corners mc test check
+.PHONY: typ corners mc crossings windows mc-stab test check
 typ: netlist benches
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typ
 	@cat build/typ/spec/table.md
@@ -81,6 +84,26 @@ mc: netlist
 	signoff sim $(CONFIG) ac --corner tt --samples 30 --out build/mc
 	@cat build/mc/spec/table.md
 
+# Outside the sign-off (design/agrella_design.toml; CI does not run these). Tables recorded in
+# docs/crossings.md with the commit that made them.
+DESIGN    := design/agrella_design.toml
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_lowrc,ff_highrc
+
+# The blocks' shortest benches at the crossings that the specification's ranges allow.
+crossings: netlist
+	signoff sim $(DESIGN) ac idle stab sfdr --corner $(CROSSINGS) --samples 0 --out build/crossings
+	@cat build/crossings/spec/table.md
+
+# Every device's saturation margin over the signal (schematic names: --schematic), nine corners.
+windows: netlist
+	signoff sim $(DESIGN) windows --schematic --corner $(CORNERS),$(CROSSINGS) --samples 0 --out build/windows
+	@cat build/windows/spec/table.md
+
+# The stab bench over 30 seeded mismatch samples at typical (pm_cm, vocm).
+mc-stab: netlist
+	signoff sim $(CONFIG) stab --corner tt --samples 30 --out build/mc_stab
+	@cat build/mc_stab/spec/table.md
+
 test:
 	python3 -m pytest -q tests
 
@@ -90,3 +113,21 @@ check: netlist benches test
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
+
+# ---- Drawn core (layout/agrella_core.tcl, signoff/agrella_core.toml) ----------------------------
+#   make layout    the core's layout: build/layout/agrella_core.gds (Magic), then docs/layout.png
+#   make pex       the core's extraction (build/extracted/agrella_core.spice); prints its area and
+#                  wiring capacitance
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+.PHONY: layout pex
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/agrella_core.tcl </dev/null
+	$(PYTHON_EXE) tools/layout_png.py build/layout/agrella_core.gds docs/layout.png
+
+pex: netlist
+	signoff extract signoff/agrella_core.toml agrella_core
+	@$(PYTHON_EXE) -c "import klayout.db as d; l=d.Layout(); l.read('build/layout/agrella_core.gds'); \
+	  b=l.top_cell().dbbox(); print('agrella_core.area_um2 = %.1f  (%.2f x %.2f um)' % (b.area(), b.width(), b.height()))"
+	@awk '/^C/ { v = $$4; if (v ~ /f$$/) v *= 1; s += v } END { printf "agrella_core.wiring_fF = %.1f\n", s * 1e15 }' \
+	  build/extracted/agrella_core.spice

@@ -1,11 +1,21 @@
 * ac: small-signal gain of every code, steps, bandwidth at the top code, follower gain
 * Figures: gain_max_db (code 12, 1 MHz), step_min_db and step_max_db (over the 12 steps; a
 * negative step means the code order is not monotonic), bw_mhz (-3 dB at code 12),
-* fvf_gain (follower Vx/Vg at code 12, 1 MHz, review R1), gain_min_db (code 0).
+* fvf_gain (follower Vx/Vg at code 12, 1 MHz, review R1), gain_min_db (code 0), peak_db (code 12:
+* the largest gain over frequency above the 1 MHz gain; the capacitive degeneration of RS lifts the
+* response near the poles, and this shows by how much).
 .param vdd=1.8 code=12
 .include benches/fixture.spice
 .include benches/pins_code.spice
 .include netlist/agrella.spice
+* The other five blocks' schematic netlists, for the drawn core's own configuration
+* (signoff/agrella_core.toml lists agrella_core alone); where signoff supplies a cell itself
+* (signoff/agrella.toml lists all six), it drops the deck's copy.
+.include build/netlist/agrella_input.spice
+.include build/netlist/agrella_replica.spice
+.include build/netlist/agrella_load.spice
+.include build/netlist/agrella_cmfb.spice
+.include build/netlist/agrella_bias.spice
 Vsp sp cm dc 0 ac 0.5
 Vsn sn cm dc 0 ac 0.5 180
 .control
@@ -21,6 +31,8 @@ while c < 13
   let gains[c] = g1m
   if c = 12
     meas ac bw3 when av=g1m-3 fall=1
+    meas ac gpk max av from=1e6 to=2e9
+    let pkdb = gpk - g1m
     let fvf = mag(v(xdut.xcore.xp) - v(xdut.xcore.xn)) / mag(v(xdut.gp) - v(xdut.gn))
     meas ac fvf1m find fvf at=1e6
   end
@@ -45,5 +57,6 @@ echo "step_min_db = $&smin"
 echo "step_max_db = $&smax"
 echo "bw_mhz = $&bwm"
 echo "fvf_gain = $&fvf1m"
+echo "peak_db = $&pkdb"
 .endc
 .end

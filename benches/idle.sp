@@ -1,12 +1,12 @@
-* idle: supply current, output offset and output compliance with no signal, pins stepped
+* idle: supply current and output offset with no signal (the output compliance is in the windows bench), pins stepped
 * through the 13 codes in one transient (code n from n*tc to (n+1)*tc, tc = 200 ns; the pins rise
 * with 200 ps edges through the fixture's 1 kohm). Figures:
 *   idd_ma: the largest over codes of the mean supply current in the last 100 ns of the code
 *           (from the transient: a failed operating point would pass for one);
 *   vos_mv: mean v(outp)-v(outn) at code 12, signed;
-*   compliance_mv: Vout,min - (V_B + Vdsat) of the always-on segment's output cascode, with
-*           Vout,min = 0.825 V (the trough at 300 mVppd) and V_B the cascode's source, from the
-*           operating point (review R3; the budget asks for >= 50 mV);
+*   idd_min_ma: the least over codes of the same mean (review R15: the supply current moves with
+*           the code by the CMFB's trim share, so an operating point at code 0 reads less than
+*           the transient's largest, at code 12);
 *   vocm_idle_mv: the largest |output common mode - 0.9 V| over the codes.
 * The deck fails if gp and gn are more than 5 mV from vgate when the first window opens (0.1 us).
 .param vdd=1.8 tc=200n
@@ -27,11 +27,6 @@ Vgs9 gsrc9 0 pwl(0 0 {10*tc} 0 {10*tc+200p} {vdd})
 Vgs10 gsrc10 0 pwl(0 0 {11*tc} 0 {11*tc+200p} {vdd})
 Vgs11 gsrc11 0 pwl(0 0 {12*tc} 0 {12*tc+200p} {vdd})
 .control
-op
-let vb = v(xdut.xcore.boaop)
-let vdsc = @m.xdut.xcore.xmcop_ao.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let comp = 1000 * (0.825 - vb - vdsc)
-echo "compliance_mv = $&comp"
 save v(outp) v(outn) i(Vdd) v(xdut.gp) v(xdut.gn) v(xdut.vgate)
 tran 1n 2.6u 0 1n
 let gc_t0 = 0.1u
@@ -39,6 +34,7 @@ let gc_t1 = 0.2u
 set gc_tag = idle
 .include benches/gate_check.ctl
 let idd = 0
+let iddn = 1
 let cmx = 0
 let k = 0
 while k < 13
@@ -48,13 +44,16 @@ while k < 13
   meas tran cp_$&k avg v(outp) from=$&t0 to=$&t1
   meas tran cn_$&k avg v(outn) from=$&t0 to=$&t1
   let idd = max(idd, -ia_$&k)
+  let iddn = min(iddn, -ia_$&k)
   let cmx = max(cmx, abs((cp_$&k + cn_$&k) / 2 - 0.9))
   let k = k + 1
 end
 let iddma = idd * 1000
+let iddnma = iddn * 1000
 let vosmv = (cp_12 - cn_12) * 1000
 let cmmv = cmx * 1000
 echo "idd_ma = $&iddma"
+echo "idd_min_ma = $&iddnma"
 echo "vos_mv = $&vosmv"
 echo "vocm_idle_mv = $&cmmv"
 .endc

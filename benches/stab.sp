@@ -12,7 +12,20 @@
 *   margin_cmfb_mv  least distance of the CMFB output xdut.vcmfb from vdd and from vss (mV)
 *   margin_servo_mv least distance of the servo's output xdut.vgate and of its first-stage
 *                   output xdut.xrep.s1 from vdd and from vss (mV); vdd_minus_vgate_mv (least)
-* Also printed per code c: pm_fvf_dm_cC, pm_fvf_cm_cC, pm_cm_cC, pm_replica_cC, vocm_cC.
+*   margin_mst_mv, margin_mcb0_mv, margin_mp2_mv   least |Vds| - |Vdsat| (mV) over the devices
+*                   of each group and over the codes, from the operating point (review R10):
+*                   replica servo tail MST_0/MST_1, vcasn source MCB0, servo load MP2_0/MP2_1
+*   margin_tail_mv  the same for the CMFB tail sources MTA_0..7 and MTB_0..7 (review R11)
+*   va_minus_vx_mv  largest |V(A) - V(X)| (mV) of the core's positive half over the codes, A
+*                   read where its segment steers to the output: xdut.xcore.aaop (always-on
+*                   group) at every code and xdut.xcore.a0p (segment of pin g0) at codes 1-12;
+*                   X is xdut.xcore.xp (review R10: M3 copies M2 at equal Vds). Node voltages
+*                   only: the core may be an extracted layout, whose device names differ.
+*   va_minus_vx_dump_mv  V(A) - V(X) (mV, signed) of a0p at code 0, where its segment dumps to
+*                   vdd (its dump cascode's drain at vdd): printed for information, not in the
+*                   figure above (no output current flows through a dumping segment).
+* Also printed per code c: pm_fvf_dm_cC, pm_fvf_cm_cC, pm_cm_cC, pm_replica_cC, vocm_cC,
+* va_minus_vx_cC (largest of that code's A nodes, signed).
 * Two passes over the codes: the follower loop in common mode comes last, so that a failure
 * there leaves the other loops' figures in the log (the run then fails all the same).
 *
@@ -40,6 +53,29 @@ Vsn sn cm dc 0
 .control
 save vdd outp outn xdut.vcmfb xdut.vgate xdut.xrep.s1 xdut.y1p xdut.y1n
 save v.xdut.vfp#branch v.xdut.vfn#branch v.xdut.vcp#branch v.xdut.vrp#branch
+* Operating-point probes: replica and CMFB devices (by name) and the core's nodes A and X.
+save xdut.xcore.aaop xdut.xcore.a0p xdut.xcore.xp
+save @m.xdut.xrep.xmst_0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xrep.xmst_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xrep.xmst_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xrep.xmst_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xrep.xmcb0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xrep.xmcb0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xrep.xmp2_0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xrep.xmp2_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xrep.xmp2_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xrep.xmp2_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcmfb.xmta_0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xmta_0.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcmfb.xmta_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xmta_1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcmfb.xmta_2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xmta_2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcmfb.xmta_3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xmta_3.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcmfb.xmta_4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xmta_4.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcmfb.xmta_5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xmta_5.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcmfb.xmta_6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xmta_6.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcmfb.xmta_7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xmta_7.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcmfb.xmtb_0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xmtb_0.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcmfb.xmtb_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xmtb_1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcmfb.xmtb_2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xmtb_2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcmfb.xmtb_3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xmtb_3.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcmfb.xmtb_4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xmtb_4.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcmfb.xmtb_5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xmtb_5.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcmfb.xmtb_6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xmtb_6.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcmfb.xmtb_7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xmtb_7.msky130_fd_pr__nfet_01v8[vdsat]
 * Per-code results; the replica loop (no gain pin reaches it) at codes 0, 6 and 12 only.
 let pmdm = vector(13)
 let pmcf = vector(13)
@@ -53,6 +89,11 @@ let vocmerr = vector(13)
 let mcmfb = vector(13)
 let mservo = vector(13)
 let vdgate = vector(13)
+let mmst = vector(13)
+let mmcb0 = vector(13)
+let mmp2 = vector(13)
+let mtail = vector(13)
+let vaxc = vector(13)
 * Counters live in the constants plot (made before any analysis), where every plot sees them.
 let pass = 1
 let c = 0
@@ -76,6 +117,11 @@ let everr = 0
 let mcmin = 0
 let msmin = 0
 let vdgmin = 0
+let vaxdump = 0
+let mg = 0
+let mt = 0
+let mgmin = 0
+let vaxmax = 0
 * Pass 1: operating point, follower loop differential (l = 0), output CM loop (l = 2),
 * replica loop (l = 3). Pass 2: follower loop in common mode (l = 1). The pass-1 figures are
 * printed before pass 2 starts.
@@ -119,6 +165,94 @@ while pass < 3
       end
       let mservo[c] = 1000*msv
       let vdgate[c] = 1000*(v(vdd) - vg)
+      * Device margins |Vds| - |Vdsat| (least of each group) and V(A) - V(X), in mV.
+      let mg = 1000*(abs(@m.xdut.xrep.xmst_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrep.xmst_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+      let mt = 1000*(abs(@m.xdut.xrep.xmst_1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrep.xmst_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+      if mt < mg
+        let mg = mt
+      end
+      let mmst[c] = mg
+      let mg = 1000*(abs(@m.xdut.xrep.xmcb0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrep.xmcb0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+      let mmcb0[c] = mg
+      let mg = 1000*(abs(@m.xdut.xrep.xmp2_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrep.xmp2_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+      let mt = 1000*(abs(@m.xdut.xrep.xmp2_1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrep.xmp2_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+      if mt < mg
+        let mg = mt
+      end
+      let mmp2[c] = mg
+      let mg = 1000*(abs(@m.xdut.xcmfb.xmta_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xmta_0.msky130_fd_pr__nfet_01v8[vdsat]))
+      let mt = 1000*(abs(@m.xdut.xcmfb.xmta_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xmta_1.msky130_fd_pr__nfet_01v8[vdsat]))
+      if mt < mg
+        let mg = mt
+      end
+      let mt = 1000*(abs(@m.xdut.xcmfb.xmta_2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xmta_2.msky130_fd_pr__nfet_01v8[vdsat]))
+      if mt < mg
+        let mg = mt
+      end
+      let mt = 1000*(abs(@m.xdut.xcmfb.xmta_3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xmta_3.msky130_fd_pr__nfet_01v8[vdsat]))
+      if mt < mg
+        let mg = mt
+      end
+      let mt = 1000*(abs(@m.xdut.xcmfb.xmta_4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xmta_4.msky130_fd_pr__nfet_01v8[vdsat]))
+      if mt < mg
+        let mg = mt
+      end
+      let mt = 1000*(abs(@m.xdut.xcmfb.xmta_5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xmta_5.msky130_fd_pr__nfet_01v8[vdsat]))
+      if mt < mg
+        let mg = mt
+      end
+      let mt = 1000*(abs(@m.xdut.xcmfb.xmta_6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xmta_6.msky130_fd_pr__nfet_01v8[vdsat]))
+      if mt < mg
+        let mg = mt
+      end
+      let mt = 1000*(abs(@m.xdut.xcmfb.xmta_7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xmta_7.msky130_fd_pr__nfet_01v8[vdsat]))
+      if mt < mg
+        let mg = mt
+      end
+      let mt = 1000*(abs(@m.xdut.xcmfb.xmtb_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xmtb_0.msky130_fd_pr__nfet_01v8[vdsat]))
+      if mt < mg
+        let mg = mt
+      end
+      let mt = 1000*(abs(@m.xdut.xcmfb.xmtb_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xmtb_1.msky130_fd_pr__nfet_01v8[vdsat]))
+      if mt < mg
+        let mg = mt
+      end
+      let mt = 1000*(abs(@m.xdut.xcmfb.xmtb_2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xmtb_2.msky130_fd_pr__nfet_01v8[vdsat]))
+      if mt < mg
+        let mg = mt
+      end
+      let mt = 1000*(abs(@m.xdut.xcmfb.xmtb_3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xmtb_3.msky130_fd_pr__nfet_01v8[vdsat]))
+      if mt < mg
+        let mg = mt
+      end
+      let mt = 1000*(abs(@m.xdut.xcmfb.xmtb_4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xmtb_4.msky130_fd_pr__nfet_01v8[vdsat]))
+      if mt < mg
+        let mg = mt
+      end
+      let mt = 1000*(abs(@m.xdut.xcmfb.xmtb_5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xmtb_5.msky130_fd_pr__nfet_01v8[vdsat]))
+      if mt < mg
+        let mg = mt
+      end
+      let mt = 1000*(abs(@m.xdut.xcmfb.xmtb_6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xmtb_6.msky130_fd_pr__nfet_01v8[vdsat]))
+      if mt < mg
+        let mg = mt
+      end
+      let mt = 1000*(abs(@m.xdut.xcmfb.xmtb_7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xmtb_7.msky130_fd_pr__nfet_01v8[vdsat]))
+      if mt < mg
+        let mg = mt
+      end
+      let mtail[c] = mg
+      let vax = 1000*(v(xdut.xcore.aaop) - v(xdut.xcore.xp))
+      let vax0 = 1000*(v(xdut.xcore.a0p) - v(xdut.xcore.xp))
+      if c = 0
+        let vaxdump = vax0
+      else
+        if abs(vax0) > abs(vax)
+          let vax = vax0
+        end
+      end
+      let vaxc[c] = vax
+      echo "va_minus_vx_c$&c = $&vax"
       let l = 0
     else
       let l = 1
@@ -291,6 +425,17 @@ while pass < 3
     echo "margin_cmfb_mv = $&mcmin"
     echo "margin_servo_mv = $&msmin"
     echo "vdd_minus_vgate_mv = $&vdgmin"
+    let mgmin = vecmin(mmst)
+    echo "margin_mst_mv = $&mgmin"
+    let mgmin = vecmin(mmcb0)
+    echo "margin_mcb0_mv = $&mgmin"
+    let mgmin = vecmin(mmp2)
+    echo "margin_mp2_mv = $&mgmin"
+    let mgmin = vecmin(mtail)
+    echo "margin_tail_mv = $&mgmin"
+    let vaxmax = vecmax(abs(vaxc))
+    echo "va_minus_vx_mv = $&vaxmax"
+    echo "va_minus_vx_dump_mv = $&vaxdump"
   end
   let pass = pass + 1
 end

@@ -22,8 +22,8 @@
 .subckt agrella vdd vss inp inn outp outn ibias g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11
 Xin   inp inn gp gn vgate vcmi vss agrella_input
 Xrep  vdd vss vbp vgate vcasn vbn vgr agrella_replica
-Xcore vdd vss gp gn outp outn g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 vbp vcasn vbn d1p d1n y1p y1n agrella_core
-Xload vdd vss outp outn g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 vbp vcmfbl agrella_load
+Xcore vdd vss gp gn outp outn g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 vbp vcasn vbn d1p d1n y1p y1n gl0 gl1 gl2 gl3 gl4 gl5 gl6 gl7 gl8 gl9 gl10 gl11 agrella_core
+Xload vdd vss outp outn gl0 gl1 gl2 gl3 gl4 gl5 gl6 gl7 gl8 gl9 gl10 gl11 vbp vcmfbl agrella_load
 Xcmfb vdd vss outp outn vcmi vcmfb vbn agrella_cmfb
 Xbias vdd vss ibias vbp vbn agrella_bias
 * Follower loop probes (one per half; the deck drives them in opposite or in equal phase).

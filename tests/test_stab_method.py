@@ -233,13 +233,13 @@ def test_stab_top_matches_the_top_level():
     top_ports, top_blocks, _ = subckt(ROOT / "netlist" / "agrella.spice", "agrella")
     ports, blocks, lines = subckt(ROOT / "benches" / "stab_top.spice", "agrella")
     assert ports == top_ports
-    joins = {"y1p y1n y1p y1n agrella_core": "d1p d1n y1p y1n agrella_core",
-             "vbn vgate agrella_replica": "vbn vgr agrella_replica",
-             "vbp vcmfb agrella_load": "vbp vcmfbl agrella_load"}
+    joins = {" vbn y1p y1n y1p y1n ": " vbn d1p d1n y1p y1n ",
+             " vbn vgate agrella_replica": " vbn vgr agrella_replica",
+             " vbp vcmfb agrella_load": " vbp vcmfbl agrella_load"}
     expected = []
     for line in top_blocks:
         for old, new in joins.items():
-            line = re.sub(rf"{re.escape(old)}$", new, line)
+            line = line.replace(old, new)
         expected.append(line)
     assert blocks == expected
     probes = [line for line in lines if not line.lower().startswith("x")]

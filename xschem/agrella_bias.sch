@@ -13,9 +13,12 @@ T {RF res_high_po W=0.35 L=20 and CF cap_mim_m3_1
 T {MP[0:5]: 6 bias units feed 12 uA
 into the vbp diode.} 700 -20 0 0 0.3 0.3 {}
 T {MD[0:1]: vbp diode of 2 PMOS units.
-PMOS unit pfet_01v8_lvt W=4 L=2 nf=2 at vbp: 6 uA each
-(Vsg ~0.8 V, Vdsat ~0.15 V); the diode is the same unit
-as the PMOS current sources that vbp biases.
+PMOS unit pfet_01v8_lvt W=8 L=2 nf=2 at vbp: 6 uA each, |Vdsat| about
+0.24 V at ss 85 C (review R12: the W=4 unit's 0.34 V left the follower's
+I1 source 20 mV at y1's peak); the diode is the same unit as the PMOS
+current sources that vbp biases (core I1, the load's partners,
+replica): one line, so that a disturbance of vbp moves the partners'
+current and the segments' current alike (docs/failures.md F13).
 CP cap_mim_m3_1 40 x 40 um (~3.2 pF) vdd-vbp: holds vbp still, so the two
 followers' I1 sources do not couple through it (with 0.8 pF the follower's
 common-mode loop gain showed a second crossing).} 700 -580 0 0 0.3 0.3 {}
@@ -41,7 +44,7 @@ C {devices/lab_pin.sym} 820 -130 0 1 {name=l10 lab=vbp}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l11 lab=vbn}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l12 lab=vss}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l13 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -380 0 0 {name=MD[0:1] W=4 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -380 0 0 {name=MD[0:1] W=8 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -350 0 1 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} 780 -380 0 0 {name=l15 lab=vbp}
 C {devices/lab_pin.sym} 820 -410 0 1 {name=l16 lab=vdd}

@@ -57,6 +57,42 @@ B 5 117.5 97.5 122.5 102.5 {name=d1p dir=out}
 B 5 117.5 117.5 122.5 122.5 {name=d1n dir=out}
 B 5 117.5 137.5 122.5 142.5 {name=y1p dir=in}
 B 5 117.5 157.5 122.5 162.5 {name=y1n dir=in}
+B 5 117.5 -222.5 122.5 -217.5 {name=gl0 dir=out}
+L 4 100 -220 120 -220 {}
+T {gl0} 95 -224 0 1 0.2 0.2 {}
+B 5 117.5 -202.5 122.5 -197.5 {name=gl1 dir=out}
+L 4 100 -200 120 -200 {}
+T {gl1} 95 -204 0 1 0.2 0.2 {}
+B 5 117.5 -182.5 122.5 -177.5 {name=gl2 dir=out}
+L 4 100 -180 120 -180 {}
+T {gl2} 95 -184 0 1 0.2 0.2 {}
+B 5 117.5 -162.5 122.5 -157.5 {name=gl3 dir=out}
+L 4 100 -160 120 -160 {}
+T {gl3} 95 -164 0 1 0.2 0.2 {}
+B 5 117.5 -142.5 122.5 -137.5 {name=gl4 dir=out}
+L 4 100 -140 120 -140 {}
+T {gl4} 95 -144 0 1 0.2 0.2 {}
+B 5 117.5 -122.5 122.5 -117.5 {name=gl5 dir=out}
+L 4 100 -120 120 -120 {}
+T {gl5} 95 -124 0 1 0.2 0.2 {}
+B 5 117.5 -102.5 122.5 -97.5 {name=gl6 dir=out}
+L 4 100 -100 120 -100 {}
+T {gl6} 95 -104 0 1 0.2 0.2 {}
+B 5 117.5 -82.5 122.5 -77.5 {name=gl7 dir=out}
+L 4 100 -80 120 -80 {}
+T {gl7} 95 -84 0 1 0.2 0.2 {}
+B 5 117.5 -62.5 122.5 -57.5 {name=gl8 dir=out}
+L 4 100 -60 120 -60 {}
+T {gl8} 95 -64 0 1 0.2 0.2 {}
+B 5 117.5 -42.5 122.5 -37.5 {name=gl9 dir=out}
+L 4 100 -40 120 -40 {}
+T {gl9} 95 -44 0 1 0.2 0.2 {}
+B 5 117.5 -22.5 122.5 -17.5 {name=gl10 dir=out}
+L 4 100 -20 120 -20 {}
+T {gl10} 95 -24 0 1 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=gl11 dir=out}
+L 4 100 0 120 0 {}
+T {gl11} 95 -4 0 1 0.2 0.2 {}
 T {@symname} -100 -265 0 0 0.3 0.3 {}
 T {@name} -100 245 0 0 0.25 0.25 {}
 T {vdd} -95 -226 0 0 0.2 0.2 {}

@@ -41,3 +41,11 @@ C {sky130_fd_pr/res_high_po.sym} 900 -200 2 0 {name=RC2 W=0.35 L=215 model=res_h
 C {devices/lab_pin.sym} 900 -230 0 1 {name=l14 lab=inn}
 C {devices/lab_pin.sym} 900 -170 0 1 {name=l15 lab=vcmi}
 C {devices/lab_pin.sym} 920 -200 0 1 {name=l16 lab=vss}
+T {Estimated wire loads (review R13): CW_gp/CW_gn 12 fF, ~100 um from this block's
+coupling caps to the drawn core's follower gates at 0.12 fF/um.} 1100 -300 0 0 0.3 0.3 {}
+C {devices/capa.sym} 1200 -100 0 0 {name=CW_gp m=1 value=12f}
+C {devices/lab_pin.sym} 1200 -130 0 1 {name=lcw1 lab=gp}
+C {devices/lab_pin.sym} 1200 -70 0 1 {name=lcw2 lab=vss}
+C {devices/capa.sym} 1400 -100 0 0 {name=CW_gn m=1 value=12f}
+C {devices/lab_pin.sym} 1400 -130 0 1 {name=lcw3 lab=gn}
+C {devices/lab_pin.sym} 1400 -70 0 1 {name=lcw4 lab=vss}

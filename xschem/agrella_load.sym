@@ -33,35 +33,35 @@ B 5 -122.5 -182.5 -117.5 -177.5 {name=vdd dir=inout}
 B 5 -122.5 177.5 -117.5 182.5 {name=vss dir=inout}
 B 5 117.5 -22.5 122.5 -17.5 {name=outp dir=out}
 B 5 117.5 17.5 122.5 22.5 {name=outn dir=out}
-B 5 -122.5 -142.5 -117.5 -137.5 {name=g0 dir=in}
-B 5 -122.5 -122.5 -117.5 -117.5 {name=g1 dir=in}
-B 5 -122.5 -102.5 -117.5 -97.5 {name=g2 dir=in}
-B 5 -122.5 -82.5 -117.5 -77.5 {name=g3 dir=in}
-B 5 -122.5 -62.5 -117.5 -57.5 {name=g4 dir=in}
-B 5 -122.5 -42.5 -117.5 -37.5 {name=g5 dir=in}
-B 5 -122.5 -22.5 -117.5 -17.5 {name=g6 dir=in}
-B 5 -122.5 -2.5 -117.5 2.5 {name=g7 dir=in}
-B 5 -122.5 17.5 -117.5 22.5 {name=g8 dir=in}
-B 5 -122.5 37.5 -117.5 42.5 {name=g9 dir=in}
-B 5 -122.5 57.5 -117.5 62.5 {name=g10 dir=in}
-B 5 -122.5 77.5 -117.5 82.5 {name=g11 dir=in}
+B 5 -122.5 -142.5 -117.5 -137.5 {name=gl0 dir=in}
+B 5 -122.5 -122.5 -117.5 -117.5 {name=gl1 dir=in}
+B 5 -122.5 -102.5 -117.5 -97.5 {name=gl2 dir=in}
+B 5 -122.5 -82.5 -117.5 -77.5 {name=gl3 dir=in}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=gl4 dir=in}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=gl5 dir=in}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=gl6 dir=in}
+B 5 -122.5 -2.5 -117.5 2.5 {name=gl7 dir=in}
+B 5 -122.5 17.5 -117.5 22.5 {name=gl8 dir=in}
+B 5 -122.5 37.5 -117.5 42.5 {name=gl9 dir=in}
+B 5 -122.5 57.5 -117.5 62.5 {name=gl10 dir=in}
+B 5 -122.5 77.5 -117.5 82.5 {name=gl11 dir=in}
 B 5 -122.5 117.5 -117.5 122.5 {name=vbp dir=in}
 B 5 -122.5 137.5 -117.5 142.5 {name=vcmfb dir=in}
 T {@symname} -100 -225 0 0 0.3 0.3 {}
 T {@name} -100 205 0 0 0.25 0.25 {}
 T {vdd} -95 -186 0 0 0.2 0.2 {}
-T {g0} -95 -146 0 0 0.2 0.2 {}
-T {g1} -95 -126 0 0 0.2 0.2 {}
-T {g2} -95 -106 0 0 0.2 0.2 {}
-T {g3} -95 -86 0 0 0.2 0.2 {}
-T {g4} -95 -66 0 0 0.2 0.2 {}
-T {g5} -95 -46 0 0 0.2 0.2 {}
-T {g6} -95 -26 0 0 0.2 0.2 {}
-T {g7} -95 -6 0 0 0.2 0.2 {}
-T {g8} -95 14 0 0 0.2 0.2 {}
-T {g9} -95 34 0 0 0.2 0.2 {}
-T {g10} -95 54 0 0 0.2 0.2 {}
-T {g11} -95 74 0 0 0.2 0.2 {}
+T {gl0} -95 -146 0 0 0.2 0.2 {}
+T {gl1} -95 -126 0 0 0.2 0.2 {}
+T {gl2} -95 -106 0 0 0.2 0.2 {}
+T {gl3} -95 -86 0 0 0.2 0.2 {}
+T {gl4} -95 -66 0 0 0.2 0.2 {}
+T {gl5} -95 -46 0 0 0.2 0.2 {}
+T {gl6} -95 -26 0 0 0.2 0.2 {}
+T {gl7} -95 -6 0 0 0.2 0.2 {}
+T {gl8} -95 14 0 0 0.2 0.2 {}
+T {gl9} -95 34 0 0 0.2 0.2 {}
+T {gl10} -95 54 0 0 0.2 0.2 {}
+T {gl11} -95 74 0 0 0.2 0.2 {}
 T {vbp} -95 114 0 0 0.2 0.2 {}
 T {vcmfb} -95 134 0 0 0.2 0.2 {}
 T {vss} -95 174 0 0 0.2 0.2 {}
