@@ -6,13 +6,16 @@
 # Writes build/layout/agrella_core.gds (and the generated device cells as .mag beside it).
 # Coordinates are in um. x = 0 is the axis of symmetry: the p half (gp, xp, y2p, outp) is drawn on
 # the left (x < 0), the n half is its mirror image on the right, so every differential node sees
-# the same wiring on both sides. Layers: li and metal1 inside devices and for short vertical stubs,
+# the same wiring on both sides (the unit arrays excepted: there every unit has the same orientation
+# for matching, and p and n units share channels). The follower's Y nodes (y2 = mirror gates,
+# y1 = I1 drains) and the outputs set the bandwidth: their tracks get wide spacing, supply shields
+# rather than p-n neighbours, and one track per two rows where possible. Layers: li and metal1 inside devices and for short vertical stubs,
 # metal2 horizontal tracks, metal3 vertical buses, metal4 for the MIM top plates.
 snap internal
 
 # ---- Sizes (one line each: a size change is made here) -----------------------------------------
 set I1_W 8;    set I1_L 2;    set I1_NF 2      ;# I1 PMOS unit (W total)
-set MU_W 0.42; set MU_L 1                      ;# M2/M3 mirror unit, nf 1
+set MU_W 0.5;  set MU_L 1.2                    ;# M2/M3 mirror unit, nf 1
 set SW_WF 1.0; set SW_L 0.15                   ;# segment switch: finger width, length
 set CA_WF 2.0; set CA_L 0.25                   ;# segment cascode: finger width, length
 set M1_W 48;   set M1_L 0.35; set M1_NF 8      ;# follower
@@ -334,7 +337,7 @@ proc pn {net side} { return [string map [list @ $side] $net] }
 
 # =============================================================================================
 # 1. Mirror array: M2 (feedback, drain x) and M3 (always-on aao, segments a0..a11) of both sides,
-#    nfet_01v8 W=0.5 L=1.2 units, 20 x 17 active positions in a ring of dummies.
+#    nfet_01v8 units (MU_W x MU_L), 20 x 17 active positions in a ring of dummies.
 # =============================================================================================
 set MNC 20; set MNR 17
 set groups {}
@@ -364,14 +367,17 @@ set mdb [expr {$mdy - $MU_W/2.0}]; set mdt [expr {$mdy + $MU_W/2.0}]
 set bl {vss y2@ x@ aao@}
 for {set j 0} {$j < 12} {incr j} { lappend bl a${j}@ }
 set BX0 [expr {-$MX0 + 1.6}]
-set i 0
+# buses on a 0.8 um pitch, but 2 um on either side of the y2 bus: a metal3 neighbour at minimum
+# spacing along its 125 um would cost about 10 fF
+set off 0.0
 foreach b $bl {
     if {$b eq "vss"} { set BUSX(vss.L) [expr {-$BX0}]; set BUSX(vss.R) $BX0 } else {
-        set BUSX([pn $b p].L) [expr {-($BX0 + $i*0.8)}]
-        set BUSX([pn $b n].R) [expr {$BX0 + $i*0.8}]
+        set BUSX([pn $b p].L) [expr {-($BX0 + $off)}]
+        set BUSX([pn $b n].R) [expr {$BX0 + $off}]
     }
-    incr i
+    set off [expr {$off + ($b in {vss y2@} ? 2.0 : 0.8)}]
 }
+set BXE [expr {$BX0 + $off - 0.8}]   ;# the outermost bus
 set MY0 0.0
 # gate stubs from below and from above on the two ends of the gate pad (metal1 L - 0.04 wide)
 set mgo [expr {$MU_L/2.0 - 0.02 - 0.115}]
@@ -394,7 +400,7 @@ puts "mirror array: [llength $A] units, top at $MTOP"
 #    The switches sit next to the array (short a_j node), the cascodes outward, and each row's
 #    gate tracks run outward to the vertical lines of gi/gb/vcasn. n slices mirror the p slices.
 # =============================================================================================
-set SU0 [expr {$BX0 + 15*0.8 + 1.2}]
+set SU0 [expr {$BXE + 2.0}]
 set ps [lindex [mgeo n $SW_L $SW_WF 2] 1]
 set pc [lindex [mgeo n $CA_L $CA_WF 2] 1]
 set eS [expr {max($SW_WF, $CA_WF)/2.0 + 0.5}]
@@ -404,11 +410,12 @@ set SLW [expr {0.6 + $NAO*$ps + 0.29 + 1.2 + $NAO*$pc + 0.27}]
 set lines {out@ vdd vss2 vcasn}
 for {set j 0} {$j < 12} {incr j} { lappend lines gi$j gb$j }
 set LU0 [expr {$SU0 + $SLW + 1.5}]
-set i 0
+# the out line nearest the slices (shortest tracks), 2 um clear of the next line
+set off 0.0
 foreach l $lines {
-    set BUSX([pn $l p].L) [expr {-($LU0 + $i*0.8)}]
-    set BUSX([pn $l n].R) [expr {$LU0 + $i*0.8}]
-    incr i
+    set BUSX([pn $l p].L) [expr {-($LU0 + $off)}]
+    set BUSX([pn $l n].R) [expr {$LU0 + $off}]
+    set off [expr {$off + ($l eq "out@" ? 2.0 : 0.8)}]
 }
 proc slice {sd j n yb} {
     global SU0 ps pc eS hT SW_WF SW_L CA_WF CA_L
@@ -547,7 +554,7 @@ foreach sg {-1 1} {
 # =============================================================================================
 # 4. I1 PMOS array: pfet_01v8_lvt units of both sides (drains y1p, y1n) in one common-centroid
 #    array, 14 x 9 active in a ring of dummies (all terminals at vdd), in one n-well with n-taps
-#    in every channel. 61 units a side: 27 cross quads and 7 in the centre row (signs chosen so
+#    in every S/D channel. 61 units a side: 27 cross quads and 7 in the centre row (signs chosen so
 #    each side's centroid is within 0.5/61 of a column pitch of the centre).
 # =============================================================================================
 set i1wf [expr {$I1_W / double($I1_NF)}]
@@ -578,10 +585,10 @@ set IX0 [expr {-($INC - 1) * $IXP / 2.0}]
 set i1hw [expr {$I1_NF*$i1pitch/2.0 + 0.325}]
 set IXE [expr {-$IX0 + $i1hw + 1.2}]
 set i 0
-foreach b {vdd vbp y1@} {
-    set BUSX(I[pn $b p].L) [expr {-($IXE + 1.0 + $i*0.8)}]
-    set BUSX(I[pn $b n].R) [expr {$IXE + 1.0 + $i*0.8}]
-    incr i
+# the y1 bus outermost, 1.6 um from the vbp bus (1.2 um clear)
+foreach b {vdd vbp y1@} o {0 0.8 2.4} {
+    set BUSX(I[pn $b p].L) [expr {-($IXE + 1.0 + $o)}]
+    set BUSX(I[pn $b n].R) [expr {$IXE + 1.0 + $o}]
 }
 set IY0 [expr {$yR + 10.5}]
 # S/D channels: y1p and y1n drains with the sources' vdd track between them, 1 um apart; the
@@ -605,7 +612,7 @@ foreach sd {p n} S {L R} {
 # 5. Level shift, mirrored left (p) and right (n) of the I1 array: RLS (vertical strip, y1 at the
 #    top, y2 at the bottom), CLS (MIM, bottom plate y2 on the side facing the centre), MLS[0:2].
 # =============================================================================================
-set LX0 [expr {$IXE + 4.5}]
+set LX0 [expr {$IXE + 5.3}]
 set rlscell [dev sky130_fd_pr__res_high_po_0p69 w $RLS_W l $RLS_L guard 1]
 set rlsp [expr {$RLS_L/2.0 + 1.0}]
 set clscell [dev sky130_fd_pr__cap_mim_m3_1 w $CLS_W l $CLS_L wmax 0 lmax 0]

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {agrella_replica: a scaled copy of a core follower half at I1/10. A two-stage servo moves vgate
-until the follower's source xr equals ref = 0.55 y1r, a tap of a divider across y1r; vgate biases the
+until the follower's source xr equals ref = 0.526 y1r, a tap of a divider across y1r; vgate biases the
 gates of the input followers. Also the cascode gate vcasn. The follower's gate is the separate pin vgr
 (loop break for the stability bench); the top level joins it to vgate.} -540 -1020 0 0 0.4 0.4 {}
 T {Follower half at I1/10 (36 uA): M1R nfet_01v8_lvt W=4.8 L=0.35
@@ -39,7 +39,7 @@ triode at ss (4.5-5 uA of 6 a unit); with the tail saturated the pair's gm
 rose ~20 % and pm_replica fell to 59.7 deg at ss -40 C: 24 x 24 um brings the
 loop's unity gain back to ~9 MHz.
 MST_0/1 and MP2_0/1 are separate instances without a bus index so that
-the stab bench can probe each one's Vds - Vdsat.}} 1500 -160 0 0 0.3 0.3 {}
+the stab bench can probe each one's Vds - Vdsat.} 1500 -160 0 0 0.3 0.3 {}
 T {vcasn: MCB0 (~6 uA) into the cascode replica MCB1 nfet_01v8_lvt W=2 L=0.25
 (one unit's share of a segment cascode) over a switch replica MCB2
 nfet_01v8 W=1 L=0.15 (gate vdd) into xr: vcasn = X + Vgs,casc + Vds,sw,
@@ -57,7 +57,7 @@ cascodes (outputs at 0.9 V); as a plain diode (Vds ~0.7 V) its output
 conductance put node A 10-17 mV below X at tt and ff.
 CV cap_mim_m3_1 40 x 40 um (~3.2 pF) vcasn to vss: doubles vcasn's
 capacitance (~2 pF of cascode gates), so a code step's charge through
-the cascodes' Cgs moves vcasn half as far; pole 1/gm(MCB1) x 5 pF ~3 MHz.}} 2700 -160 0 0 0.3 0.3 {}
+the cascodes' Cgs moves vcasn half as far; pole 1/gm(MCB1) x 5 pF ~3 MHz.} 2700 -160 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -500 -860 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -500 -820 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -480 -780 0 0 {name=p3 lab=vbp}

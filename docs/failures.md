@@ -19,7 +19,9 @@ corner, netlist). All runs below are `signoff sim` runs on the schematic netlist
 ## F3. Gain fell 1.4 dB at ss 85 C with longer PMOS units
 - Seen: ac bench, ss_hot: gain_max 7.98 dB (limit 8.5) after the PMOS unit went to L=1.5.
 - Cause: at ss and 1.62 V the I1 source had Vsd ~0.4 V with Y1 = Vgs2 + 0.22 V, and the longer
-  unit's larger Vov pushed it to the edge of saturation: the follower loop lost gain.
+  unit's larger Vov pushed it to the edge of saturation: the follower loop lost gain. (Correction,
+  review R12: the W=4 L=2 unit's |Vdsat| is 0.31-0.37 V over the corners, not the ~0.15 V that
+  the schematic texts then gave; see F11 for the unit's later change to W=8.)
 - Fix: level shift 0.15 V (Vsd +70 mV), PMOS unit back to W/L = 2 (W=4 L=2).
 
 ## F4. Gain 0.9 dB low at ss 85 C from the load's output resistance
@@ -78,6 +80,62 @@ corner, netlist). All runs below are `signoff sim` runs on the schematic netlist
   the first Newton attempt (gmin stepping then converged, but the error voids the run).
 - Cause: the kit's res_xhigh_po voltage coefficient is evaluated far from the solution.
 - Fix (bench): a .nodeset of vgate, gp and gn at 1.3 V in the fixture.
+
+## F11. Bandwidth fell with the wider PMOS unit on the partners
+- Seen: ac bench, ss_hot, schematic netlists of the day (no core wiring): bw 120.4 MHz with the
+  load's partners at W=4 L=2, 110.9 MHz once the whole vbp family (I1, partners, replica, bias
+  diode) took the W=8 L=2 unit that review R12 asked for (I1's |Vdsat| 0.34 -> 0.24 V).
+- Cause: at code 12 every partner's drain hangs on the output through its closed switch: the
+  W=8 unit doubles that drain area (~150 fF more per output).
+- Fix: first the partners were given a line of their own (F13, which failed); in the end the
+  partners keep the W=8 unit on vbp, and the capacitive degeneration of F12 pays for the bandwidth.
+
+## F12. The extracted core missed the bandwidth row
+- Seen: ac bench, ss_hot, the first drawn core extracted in the whole circuit: bw 89.2 MHz
+  (limit 100; 120 on the schematic). The extraction put 305-426 fF of wiring on each of y1p, y1n,
+  y2p, y2n (44 fF of it y2p to y2n, 36 fF y1p to y1n, which the differential signal sees twice),
+  108-123 fF on x and 89 fF on each output.
+- Cause: the common-centroid arrays interleave both halves' units, so the two Y gate lines (and
+  the two y1 drain lines) ran side by side over the whole array, next to vss straps.
+- Attempt 1: a smaller mirror unit (W=0.42 L=1, 30 % less gate area): 97.5 MHz in an edited copy
+  of the extracted netlist, but M2's Vdsat rose 40 mV (win_m2 78 -> 43 mV at ss_hot) and the noise
+  at ss_hot rose from 17.1 to 18.7 nV/rtHz: reverted.
+- Fix: (1) capacitive degeneration, two MIMs of ~0.25 pF across RS (CSX1/CSX2, one each way
+  round): its zero near 280 MHz lifts the transconductance where the Y and output poles act; in
+  the edited extracted netlist 0.3, 0.6 and 0.9 pF gave 102.6, 135.5 and 208 MHz, and 0.5 pF
+  120.4 MHz at ss_hot with no peaking (ac bench peak_db prints it); (2) the layout's rows flipped
+  in pairs so that the gate lines share channels, y2p and y2n (and y1p, y1n) separated by a
+  supply track: y2 wiring 426 -> 329 fF, y2p-y2n 44 -> 10 fF, y1p-y1n 36 -> 2 fF. Extracted core,
+  ac bench at ss_hot: 134.6 MHz.
+
+## F13. The partners on a bias line of their own held the output common mode high
+- Seen: cmstep bench, tt: after the 0 -> 12 jump the output common mode stayed ~0.5 V high for
+  ~100 ns (cm_20ns 526 mV) with the partners at W=4 on a line vbpl of their own (F11).
+- Cause: when the partners' drains swing from vdd down to the output, they pull the partners'
+  gate line down through the gate capacitance; vbpl dipped ~40 mV and recovered only through its
+  diode, so the partners' current rose while the segments' did not. On one shared line, a dip moves
+  the I1 sources (and so the segments' current) with the partners, and the common mode recovers.
+- Attempts: 11.5 pF on vbpl (cm_20ns 407 mV), 3.2 pF from vbpl to vbp (419 mV): no cure.
+- Fix: one vbp line and one PMOS unit (W=8 L=2) for I1 and the partners; the same bench read
+  30.6 mV.
+
+## F14. Switching the partners from the segment's driver did not help by itself
+- Seen: cmstep bench, tt (first cut of the bench): the 0 -> 12 jump gave a 573 mV peak and 78 mV
+  20 ns after the change with the load's own inverters; 584 mV and 75 mV with the partners' gates
+  on the core's gb (one driver for both).
+- Cause: a partner that is off rests with its drain at vdd; when its switch closes, the charge of
+  that node (75 partner drains a side) is dumped onto the output, whatever the timing of the gate.
+- Fix: the core drives each segment's partners through a NAND of gi and a copy of gi (gl): the
+  partners turn off as soon as the dump switch takes the segment, and turn on slowly after the
+  segment reaches the output, so that the segment's current removes the drains' charge: 40.5 mV
+  20 ns after the jump (same bench, tt, the NAND's pull-down W=0.42 L=0.5).
+
+## F15. The replica loop lost margin when its tail was put in saturation
+- Seen: stab bench, ss_cold: pm_replica 59.7 deg (design target 60) once the servo tail MST no
+  longer sat in triode (review R10).
+- Cause: the starved tail had kept the input pair's gm low; with full current the loop's unity
+  gain rose towards its second pole.
+- Fix: Miller cap CM from 20 x 20 to 24 x 24 um: 62.3 deg at ss_cold (stab bench, schematic).
 
 ## Note: model checks outside signoff
 Decks run by hand without ngspice's "ngbehavior=hsa" (set by signoff's .spiceinit) bin the
