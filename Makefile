@@ -8,9 +8,11 @@
 #   make mc        the ac bench over 30 seeded mismatch samples at typical
 #   make crossings the shortest benches at the four crossings (outside the sign-off)
 #   make windows   the devices' saturation margins over the signal, nine corners (schematic)
+#   make cmstep    the output common mode after gain changes, nine corners (outside the sign-off)
 #   make mc-stab   the stab bench over 30 seeded mismatch samples at typical
 #   make test      the project's own tests (pytest)
-#   make check     what CI runs: netlists, decks, tests, the whole signoff run, the pending list
+#   make check     what CI runs: netlists, decks, the drawn core, tests, the whole signoff run of
+#                  both configurations (the drawn core's, then the whole amplifier's), the pending list
 
 PDK_ROOT    ?= /opt/pdk
 PDK         ?= sky130A
@@ -68,10 +70,10 @@ build/benches:
 
 # ---- Simulation ----------------------------------------------------------------------------
 CONFIG  := signoff/agrella.toml
-BENCHES := ac noise stab idle sfdr sfdr_codes tran codes cmstep startup
+BENCHES := ac noise stab idle sfdr sfdr_codes tran codes startup
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: typ corners mc crossings windows mc-stab test check
+.PHONY: typ corners mc crossings windows cmstep mc-stab test check
 typ: netlist benches
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typ
 	@cat build/typ/spec/table.md
@@ -90,7 +92,7 @@ DESIGN    := design/agrella_design.toml
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_lowrc,ff_highrc
 
 # The blocks' shortest benches at the crossings that the specification's ranges allow.
-crossings: netlist
+crossings: netlist layout
 	signoff sim $(DESIGN) ac idle stab sfdr --corner $(CROSSINGS) --samples 0 --out build/crossings
 	@cat build/crossings/spec/table.md
 
@@ -98,6 +100,11 @@ crossings: netlist
 windows: netlist
 	signoff sim $(DESIGN) windows --schematic --corner $(CORNERS),$(CROSSINGS) --samples 0 --out build/windows
 	@cat build/windows/spec/table.md
+
+# The output common mode after gain changes (review R14), the extracted core, nine corners.
+cmstep: netlist layout
+	signoff sim $(DESIGN) cmstep --corner $(CORNERS),$(CROSSINGS) --samples 0 --out build/cmstep
+	@cat build/cmstep/spec/table.md
 
 # The stab bench over 30 seeded mismatch samples at typical (pm_cm, vocm).
 mc-stab: netlist
@@ -109,7 +116,8 @@ test:
 
 # The sign-off: only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 # item that failed stands in signoff/pending, which is printed after the run.
-check: netlist benches test
+check: netlist benches layout test
+	signoff run signoff/agrella_core.toml
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
@@ -119,6 +127,8 @@ check: netlist benches test
 #   make pex       the core's extraction (build/extracted/agrella_core.spice); prints its area and
 #                  wiring capacitance
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+# The Python that has KLayout's module (the machine sets PYTHON_EXE).
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout pex
 layout:

@@ -96,3 +96,57 @@ def test_missing_or_truncated_input_fails(tmp_path):
     r = subprocess.run([sys.executable, str(ROOT / "tools" / "noise_report.py"), str(n), str(a)],
                        capture_output=True, text=True)
     assert r.returncode != 0 and r.stdout == ""
+
+
+# An extracted core: devices renumbered one per finger (x0, x1, ...), drain and source in either
+# order; named by their nets, the units fall into one group a device kind.
+EXTRACTED_TERMS = {
+    "onoise.m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8": 3e-9,     # M2 unit, drain xp
+    "onoise.m.xdut.xcore.x7.msky130_fd_pr__nfet_01v8": 4e-9,     # M2 unit, source and drain swapped
+    "onoise_r.xdut.xcore.x3.rbody": 12e-9,                       # RS
+    "onoise.m.xdut.xcore.x5.msky130_fd_pr__pfet_01v8_lvt": 2e-9,  # I1 unit
+    "onoise_r.xdut.xcmfb.xrs[1].rbody": 1e-9,                    # a schematic block, not renamed
+}
+EXTRACTED_CELLS = """* cells of the run (written for the test)
+.subckt agrella_core vdd vss xp xn y2p vbp y1p
+X0 xp y2p vss vss sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.58 w=0.5 l=1.2
+X7 vss y2p xp vss sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.58
++ w=0.5 l=1.2
+X3 xn xp vss sky130_fd_pr__res_high_po w=2 l=12.9
+X5 vdd vbp y1p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+.ends
+.subckt agrella vdd vss
+Xcore vdd vss xp xn y2p vbp y1p agrella_core
+Xcmfb vdd vss agrella_cmfb
+.ends
+.subckt agrella_cmfb vdd vss
+Xrs[1] vdd a vss sky130_fd_pr__res_high_po w=0.35 l=20
+.ends
+"""
+
+
+def _run_netlist(tmp_path, order, cells=EXTRACTED_CELLS):
+    n = _noise_raw(tmp_path / "noise.raw", EXTRACTED_TERMS, order=order)
+    a = _ac_raw(tmp_path / "ac.raw")
+    (tmp_path / "cells.spice").write_text(cells)
+    (tmp_path / "run.sp").write_text("* deck\nXdut vdd 0 agrella\n.end\n")
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "noise_report.py"), str(n), str(a),
+                           "--netlist", str(tmp_path / "run.sp"), "--netlist", str(tmp_path / "cells.spice"),
+                           "--rs", r"xcore\.res_high_po\(xn xp\)$"], capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_extracted_devices_are_named_by_their_nets(tmp_path, order):
+    r = _run_netlist(tmp_path, order)
+    assert r.returncode == 0, r.stderr
+    f = _figures(r.stdout)
+    assert f["vn_top1_nv"] == pytest.approx(12 / GAIN, rel=1e-3)
+    assert f["vn_top2_nv"] == pytest.approx(5 / GAIN, rel=1e-3)     # 3 and 4 nV in power
+    assert f["vn_rs_nv"] == pytest.approx(12 / GAIN, rel=1e-3)
+    assert "contributor 2: xdut.xcore.nfet_01v8(y2p; vss xp) " in r.stdout
+    assert "contributor 3: xdut.xcore.pfet_01v8_lvt(vbp; vdd y1p) " in r.stdout
+
+
+def test_a_netlist_without_kit_devices_fails(tmp_path):
+    r = _run_netlist(tmp_path, 1, cells="* nothing here\n.subckt agrella_core a b\nR1 a b 1k\n.ends\n")
+    assert r.returncode != 0 and r.stdout == ""

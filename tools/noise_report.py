@@ -11,6 +11,13 @@ Devices are grouped by instance: a kit device's inner element is folded into its
 are one group (xm2p_0, xm2p[1] .. xm2p[59] -> xm2p). Group densities add in power. Each group is
 divided by the differential gain, so the figures are input-referred, in nV/rtHz.
 
+With --netlist FILE (repeatable: the run's deck and its cells), an instance of a kit device is
+named by what it connects instead of its own name: 'xdut.xcore.nfet_01v8(y2p; vss xp)' for a MOS
+(gate; drain and source, sorted), 'xdut.xcore.res_high_po(xn xp)' for a resistor (its two ends,
+sorted). An
+extracted layout's devices are renumbered (x0, x1, ...), one per finger; named so, its units
+fall into the same groups as the schematic's (all M2 units of one side are one group).
+
 Prints 'vn_top<k>_nv = value' for the five largest groups with a line naming each, and
 'vn_rs_nv' for the groups matched by --rs (the degeneration resistor: poly resistors must show
 their noise). Exits non-zero on a missing or garbled file, a missing vector, or a sum of the
@@ -58,11 +65,61 @@ def group_name(kind, dev):
     return re.sub(r"(_\d+|\[\d+\])$", "", dev)
 
 
-def group_terms(terms):
+def read_netlists(paths):
+    """From SPICE netlists: {(subckt, instance): signature} for kit devices, and
+    {instance: subckt} for instances of the netlists' own subcircuits (names lower case)."""
+    lines = []
+    for path in paths:
+        text = Path(path).read_text().replace("\n+", " ")
+        lines += [ln.split() for ln in text.lower().splitlines()]
+    defined = {t[1] for t in lines if len(t) > 1 and t[0] == ".subckt"}
+    sig, inst = {}, {}
+    sub = ""
+    for t in lines:
+        if not t:
+            continue
+        if t[0] == ".subckt":
+            sub = t[1] if len(t) > 1 else ""
+        elif t[0] == ".ends":
+            sub = ""
+        elif t[0].startswith("x"):
+            words = [w for w in t[1:] if "=" not in w]
+            kit = [i for i, w in enumerate(words) if w.startswith("sky130_fd_pr__")]
+            if kit:
+                model, nodes = words[kit[0]][len("sky130_fd_pr__"):], words[:kit[0]]
+                model = re.sub(r"_\d+p\d+$", "", model)            # res_high_po_0p69 -> res_high_po
+                if "fet" in model and len(nodes) >= 3:        # gate; drain and source sorted
+                    sig[(sub, t[0])] = f"{model}({nodes[1]}; {' '.join(sorted([nodes[0], nodes[2]]))})"
+                elif len(nodes) >= 2:
+                    sig[(sub, t[0])] = f"{model}({' '.join(sorted(nodes[:2]))})"
+            elif words and words[-1] in defined:
+                inst[t[0]] = words[-1]
+    if not sig:
+        raise ValueError("no kit device found in the netlists")
+    return sig, inst
+
+
+def rename(group, nets):
+    """A group named by its instance path, renamed by what the device connects (see --netlist)."""
+    if nets is None:
+        return group
+    sig, inst = nets
+    parts = group.split(".")
+    if len(parts) < 2:
+        return group
+    sub = inst.get(parts[-2], "")
+    name = sig.get((sub, parts[-1]))
+    return ".".join(parts[:-1] + [name]) if name else group
+
+
+def group_terms(terms, nets=None):
     """Sum device terms in power by group; return [(group, V/rtHz)] largest first."""
     groups = {}
     for (kind, dev), v in terms.items():
-        g = group_name(kind, dev)
+        g = group_name(kind, dev) if nets is None else rename(re.sub(r"\.[mr][a-z0-9_]+$", "", dev)
+                                                                if kind in "mr" else dev, nets)
+        if nets is not None:
+            g = re.sub(r"(_\d+|\[\d+\])$", "", g)
         groups[g] = groups.get(g, 0.0) + v * v
     return sorted(((g, math.sqrt(p)) for g, p in groups.items()), key=lambda x: (-x[1], x[0]))
 
@@ -78,7 +135,7 @@ def gain_at(ac_plot, freq):
     return g
 
 
-def report(noise_path, ac_path, freq, rs, top=5):
+def report(noise_path, ac_path, freq, rs, top=5, netlists=()):
     noise = _noise_plot(noise_path)
     ac = _ac_plot(ac_path)
     gain = gain_at(ac, freq)
@@ -87,7 +144,7 @@ def report(noise_path, ac_path, freq, rs, top=5):
     summed = math.sqrt(sum(v * v for v in terms.values()))
     if not (0.95 * total <= summed <= 1.05 * total):
         raise RawFileError(f"device terms sum to {summed:.4g} V/rtHz, total is {total:.4g}")
-    groups = group_terms(terms)
+    groups = group_terms(terms, read_netlists(netlists) if netlists else None)
     lines = [f"vn_in_sum_nv = {summed / gain * 1e9:.3f}"]
     for k, (g, v) in enumerate(groups[:top], 1):
         lines.append(f"contributor {k}: {g} ({v / gain * 1e9:.3f} nV/rtHz at the input)")
@@ -120,9 +177,11 @@ def main(argv=None):
     ap.add_argument("--freq", type=float, default=10e6, help="frequency of the point, Hz")
     ap.add_argument("--rs", default=r"xcore\.xrs\d*$",
                     help="regular expression naming the degeneration resistor group(s)")
+    ap.add_argument("--netlist", action="append", default=[],
+                    help="a netlist of the run (repeatable): name devices by their nets")
     args = ap.parse_args(argv)
     try:
-        lines = report(args.noise, args.ac, args.freq, args.rs)
+        lines = report(args.noise, args.ac, args.freq, args.rs, netlists=args.netlist)
     except (RawFileError, OSError, KeyError, ValueError) as exc:
         print(f"noise_report: {exc}", file=sys.stderr)
         return 1

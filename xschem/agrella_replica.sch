@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {agrella_replica: a scaled copy of a core follower half at I1/10. A two-stage servo moves vgate
-until the follower's source xr equals ref = 0.526 y1r, a tap of a divider across y1r; vgate biases the
+until the follower's source xr equals ref = 0.632 y2r, a tap of a divider across y2r; vgate biases the
 gates of the input followers. Also the cascode gate vcasn. The follower's gate is the separate pin vgr
 (loop break for the stability bench); the top level joins it to vgate.} -540 -1020 0 0 0.4 0.4 {}
 T {Follower half at I1/10 (36 uA): M1R nfet_01v8_lvt W=4.8 L=0.35
@@ -13,20 +13,24 @@ T {Follower half at I1/10 (36 uA): M1R nfet_01v8_lvt W=4.8 L=0.35
 MI1R[0:6]: 7 PMOS units (6 to M1R, 1 to the level shift);
 PMOS unit pfet_01v8_lvt W=8 L=2 nf=2 on vbp, as the core's I1 units.
 MDC pfet_01v8_lvt W=4 L=2 nf=2 (half a unit, ~3 uA) on vbp: returns the
-current that the divider RD draws from y1r (y1r / ~0.38 Mohm, 2.5-3.4 uA
-over the corners), so M1R carries the core's M1 density and M2R the
+current that the divider RD draws from y2r (y2r / ~0.36 Mohm, 2.4-3.2 uA
+over the corners), so RLSR carries the core's 6 uA, M1R carries the
+core's M1 density and M2R the
 core's M2 density within ~1.5 % (review R15: without it M2R ran at
 5.5 against 5.93 uA a unit at ss 85 C).
 M2R[0:6]: 7 unit mirror devices nfet_01v8 W=0.5 L=1.2 (42 uA:
 36 from M1R and 6 from the vcasn branch, 6 uA a unit as in the core).
 Same 0.15 V level shift as the core: RLSR res_high_po W=0.69 L=52,
 MLSR[0:2] 3 bias units, CLSR cap_mim_m3_1 14 x 14 um.} -100 -160 0 0 0.3 0.3 {}
-T {Reference RD[0:18]: 19 res_high_po W=0.35 L=20 units,
-tap after 9: ref = 10/19 = 0.526 y1r. X sits at ref: M2's window
-(X - Vdsat2) wants it high, the output cascodes' (0.825 V trough -
-A - Vds,sw - Vdsat,casc, with A = X) want it low. 0.55 y1r left the
-always-on cascode 29 mV at ss 85 C with node A now held at X (windows
-bench); 0.526 shares the ~105 mV between the two (review R12).} 820 -160 0 0 0.3 0.3 {}
+T {Reference RD[0:18]: 19 res_high_po W=0.35 L=20 units across y2r
+(the M2R gate, ~Vgs2), tap after 7: ref = 12/19 = 0.632 y2r. X sits at
+ref: M2's window (X - Vdsat2) wants it high, the output cascodes'
+(0.825 V trough - A - Vds,sw - Vdsat,casc, with A = X) want it low.
+Taken from y1r (= y2r + the level shift, whose res_high_po moves with
+the R corner) X rose with high R and fell with low R: 0.55 y1r left the
+always-on cascode 21 mV at ss 85 C (high R) and 0.526 y1r left M2 22 mV
+at ss with low R, where SFDR at code 0 fell to 41.2 dBc (windows bench,
+crossing ss_lowrc; failures F16). From y2r, X no longer moves with R.} 820 -160 0 0 0.3 0.3 {}
 T {Servo stage 1: pfet_01v8_lvt pair MPA/MPB W=4 L=1, bodies tied to
 their common source st (removes ~30-50 mV of body effect from the
 pair's Vsg, so st sits lower and the tail keeps its headroom, review
@@ -92,13 +96,13 @@ C {devices/lab_pin.sym} 320 -270 0 1 {name=l18 lab=y2r}
 C {devices/lab_pin.sym} 280 -240 0 0 {name=l19 lab=vbn}
 C {devices/lab_pin.sym} 320 -210 0 1 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 320 -240 0 1 {name=l21 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 -540 2 0 {name=RD[0:8] W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 -570 0 1 {name=l22 lab=y1r,rd1,rd2,rd3,rd4,rd5,rd6,rd7,rd8}
-C {devices/lab_pin.sym} 900 -510 0 1 {name=l23 lab=rd1,rd2,rd3,rd4,rd5,rd6,rd7,rd8,ref}
+C {sky130_fd_pr/res_high_po.sym} 900 -540 2 0 {name=RD[0:6] W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -570 0 1 {name=l22 lab=y2r,rd1,rd2,rd3,rd4,rd5,rd6}
+C {devices/lab_pin.sym} 900 -510 0 1 {name=l23 lab=rd1,rd2,rd3,rd4,rd5,rd6,ref}
 C {devices/lab_pin.sym} 920 -540 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 -320 2 0 {name=RD[9:18] W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 -350 0 1 {name=l25 lab=ref,rd10,rd11,rd12,rd13,rd14,rd15,rd16,rd17,rd18}
-C {devices/lab_pin.sym} 900 -290 0 1 {name=l26 lab=rd10,rd11,rd12,rd13,rd14,rd15,rd16,rd17,rd18,vss}
+C {sky130_fd_pr/res_high_po.sym} 900 -320 2 0 {name=RD[7:18] W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -350 0 1 {name=l25 lab=ref,rd8,rd9,rd10,rd11,rd12,rd13,rd14,rd15,rd16,rd17,rd18}
+C {devices/lab_pin.sym} 900 -290 0 1 {name=l26 lab=rd8,rd9,rd10,rd11,rd12,rd13,rd14,rd15,rd16,rd17,rd18,vss}
 C {devices/lab_pin.sym} 920 -320 0 1 {name=l27 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -540 0 0 {name=MPA W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -510 0 1 {name=l32 lab=s1d}
@@ -174,7 +178,7 @@ C {devices/lab_pin.sym} 3280 -420 0 0 {name=lq26 lab=vbn}
 C {devices/lab_pin.sym} 3320 -390 0 1 {name=lq27 lab=vss}
 C {devices/lab_pin.sym} 3320 -420 0 1 {name=lq28 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -640 0 0 {name=MDC W=4 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 160 -610 0 1 {name=lq29 lab=y1r}
+C {devices/lab_pin.sym} 160 -610 0 1 {name=lq29 lab=y2r}
 C {devices/lab_pin.sym} 120 -640 0 0 {name=lq30 lab=vbp}
 C {devices/lab_pin.sym} 160 -670 0 1 {name=lq31 lab=vdd}
 C {devices/lab_pin.sym} 160 -640 0 1 {name=lq32 lab=vdd}
