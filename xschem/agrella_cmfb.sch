@@ -21,7 +21,9 @@ take their ~60 uA: the loop needs little input error (vocm_err_mv 6-13 mV
 over the corners in the stab bench).} 560 -500 0 0 0.3 0.3 {}
 T {Split tails MTA_0..MTA_7 on sa, MTB_0..MTB_7 on sb: 8 bias units each (16 uA),
 separate instances without a bus index so that the stab bench can probe each
-one's Vds - Vdsat (margin_tail_mv).
+one's Vds - Vdsat (margin_tail_mv). Open (docs/failures.md F18): with split tails
+a tail or mirror mismatch dI becomes an input offset dI / Gm (Gm ~10 uS); over 30
+mismatch samples the output common mode is up to 80 mV off 0.9 V.
 RDG res_high_po W=0.35 L=215 (~200 kohm) between the sources sa, sb
 degenerates the pair: Gm ~10 uS keeps the loop's unity gain below the
 output common-mode pole without a large capacitor (the undegenerated

@@ -12,15 +12,15 @@ same circuit at every code. The output sits at 0.9 V common mode into 200 fF a s
 ## Block diagram
 
 ```
-             agrella_input              agrella_core (drawn later: common centroid)         agrella_load
+             agrella_input              agrella_core (drawn: layout/agrella_core.tcl)        agrella_load
  inp o--||16p--+-- gp --> M1 follower (lvt, body = X) --- Y1 -- level shift -- Y2    vdd
-               |          I1 source (vbp)  RS between Xp, Xn                   |     PMOS partners, switched
-            1M xhigh      M2 feedback (60 units) <---------------------------- Y2    with their segments; trim
-               |          M3 mirror: 100 units a side in 12 segments + 25 always on   (vcmfb)
+               |          I1 source (vbp)  RS || 0.5 pF between Xp, Xn      |     PMOS partners, switched
+            1M xhigh      M2 feedback (60 units) <---------------------------- Y2    by their segments'
+               |          M3 mirror: 100 units a side in 12 segments + 25 always on   drivers (gl); trim (vcmfb)
  vgate o-------+          each segment: switch pair at node A under two cascodes (vcasn)
  (replica)     |              -> outp / outn, or dumped to vdd                   outp o--- RL ---o outn
  inn o--||16p--+-- gn --> the other half
-  agrella_replica: FVF half at I1/10 + two-stage servo -> vgate; vcasn puts node A at X
+  agrella_replica: FVF half at I1/10 + two-stage servo -> vgate (X at 0.632 Y2); vcasn puts node A at X
   agrella_cmfb:   2 x 83 kohm sense -> degenerated lvt pair vs vcmi -> vcmfb (Miller caps to outputs)
   agrella_bias:   20 uA into ibias -> vbn (sinks, tails), vbp (I1, partners)
 ```
@@ -78,19 +78,40 @@ Figures from `signoff run signoff/agrella.toml` on commit 929dd8f (2026-12-22), 
 ## Use on a fresh machine
 
     make typ      # the amplifier at typical: every bench at tt through signoff sim, prints the table
-    make check    # the project's tests, then the whole sign-off run and the pending list (what CI runs)
+    make check    # the project's tests, then the whole sign-off runs of both configurations and
+                  # the pending list (what CI runs)
 
-Other targets: `make netlist` (xschem -> build/netlist), `make corners` (every bench at every
-corner), `make mc` (ac over 30 seeded mismatch samples). The targets layout, pex, model, imd and
-datasheet come with their parts (see `signoff/pending`).
+Other targets: `make netlist` (xschem -> build/netlist), `make layout` (the drawn core:
+build/layout/agrella_core.gds and docs/layout.png), `make pex` (its extraction, area and wiring
+capacitance), `make corners` (every bench at every corner), `make mc` (ac over 30 seeded mismatch
+samples), `make mc-stab` (stab over 30 samples); outside the sign-off (design/agrella_design.toml):
+`make crossings` (the shortest benches at the four crossings), `make windows` (every device's
+saturation margin over the signal, on the schematic) and `make cmstep` (the output common mode
+after gain changes). The targets model, imd and datasheet come with their parts (see
+`signoff/pending`).
+
+## Layout of the core
+
+![agrella_core](docs/layout.png)
+
+`layout/agrella_core.tcl` draws the core with Magic's device generators and painted wires
+(`make layout`): the I1 PMOS array and the M2/M3 array each in common-centroid cross quads of
+both halves with dummy rings, the followers in isolated p-wells over deep n-well, RS and its
+capacitors point-symmetric, the segment switches and cascodes beside the array, the drivers along
+the bottom edge (details in `docs/architecture.md`). `signoff run signoff/agrella_core.toml`
+checks it (DRC in KLayout's deck and Magic's full rules, LVS, C-only extraction, the bandwidth row
+with the extracted core in the whole circuit); the results of its last run are below the table
+above.
 
 ## Tools
 
-- `signoff` (the project's sign-off command; `signoff help`). It runs the benches of
-  `signoff/agrella.toml` at the specification's corners and mismatch and holds each figure to the
-  locked limits. Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
+- `signoff` (the project's sign-off command; `signoff help`), which the project needs: it runs
+  the benches of `signoff/agrella.toml` (the whole amplifier, the drawn core as its extraction) and
+  `signoff/agrella_core.toml` (the drawn core: DRC, LVS, extraction, bandwidth) at the
+  specification's corners and mismatch and holds each figure to the locked limits. Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
   means that every item that failed stands in `signoff/pending`, with its reason.
-- ngspice 45, xschem (with the kit's xschemrc), the SKY130 kit under `PDK_ROOT` (sky130A), GNU make.
+- ngspice 45, xschem (with the kit's xschemrc), Magic and Netgen (through signoff), KLayout's Python
+  module in `$PYTHON_EXE` (the layout's PNG and area), the SKY130 kit under `PDK_ROOT` (sky130A), GNU make.
 - Python 3 with numpy, scipy and pytest (`requirements.txt`); `tools/spectrum.py` (SFDR, gain
   and steps from ngspice raw files) and `tools/noise_report.py` (largest noise contributors).
 - `.ci/run` installs what it can and checks for the rest, then runs `make check`.
@@ -100,6 +121,8 @@ datasheet come with their parts (see `signoff/pending`).
 - `xschem/`: one schematic and symbol per leaf block, with the reasons for the sizes beside the devices.
 - `netlist/agrella.spice`: the hand-written top level (instances of the six blocks).
 - `benches/`: plain ngspice decks, one per bench, and the application fixture they share.
-- `signoff/`: the configuration, the locked limits (a copy) and the pending list.
+- `layout/`: the drawn core's Magic script.
+- `signoff/`: the two configurations, the locked limits (copies) and the pending list.
+- `design/`: the configuration of the design runs outside the sign-off (crossings, windows, cmstep).
 - `tools/`, `tests/`: measurement code and its tests; planted faults in `tests/faults/`.
-- `docs/`: blocks and ports as built, the review table, design failures.
+- `docs/`: blocks and ports as built, the review table, design failures, the crossings' table, the layout's PNG.

@@ -98,15 +98,16 @@ corner, netlist). All runs below are `signoff sim` runs on the schematic netlist
 - Cause: the common-centroid arrays interleave both halves' units, so the two Y gate lines (and
   the two y1 drain lines) ran side by side over the whole array, next to vss straps.
 - Attempt 1: a smaller mirror unit (W=0.42 L=1, 30 % less gate area): 97.5 MHz in an edited copy
-  of the extracted netlist, but M2's Vdsat rose 40 mV (win_m2 78 -> 43 mV at ss_hot) and the noise
+  of the extracted netlist (ngspice run of the ac deck outside signoff), but M2's Vdsat rose 40 mV (win_m2 78 -> 43 mV at ss_hot) and the noise
   at ss_hot rose from 17.1 to 18.7 nV/rtHz: reverted.
 - Fix: (1) capacitive degeneration, two MIMs of ~0.25 pF across RS (CSX1/CSX2, one each way
   round): its zero near 280 MHz lifts the transconductance where the Y and output poles act; in
-  the edited extracted netlist 0.3, 0.6 and 0.9 pF gave 102.6, 135.5 and 208 MHz, and 0.5 pF
+  an edited copy of the extracted netlist (ngspice runs of the ac deck outside signoff) 0.3, 0.6
+  and 0.9 pF gave 102.6, 135.5 and 208 MHz, and 0.5 pF
   120.4 MHz at ss_hot with no peaking (ac bench peak_db prints it); (2) the layout's rows flipped
   in pairs so that the gate lines share channels, y2p and y2n (and y1p, y1n) separated by a
-  supply track: y2 wiring 426 -> 329 fF, y2p-y2n 44 -> 10 fF, y1p-y1n 36 -> 2 fF. Extracted core,
-  ac bench at ss_hot: 134.6 MHz.
+  supply track: y2 wiring 426 -> 329 fF, y2p-y2n 44 -> 10 fF, y1p-y1n 36 -> 2 fF. Extracted core of
+  commit 71f4584, ac bench at ss_hot: 134.6 MHz.
 
 ## F13. The partners on a bias line of their own held the output common mode high
 - Seen: cmstep bench, tt: after the 0 -> 12 jump the output common mode stayed ~0.5 V high for
@@ -116,8 +117,8 @@ corner, netlist). All runs below are `signoff sim` runs on the schematic netlist
   diode, so the partners' current rose while the segments' did not. On one shared line, a dip moves
   the I1 sources (and so the segments' current) with the partners, and the common mode recovers.
 - Attempts: 11.5 pF on vbpl (cm_20ns 407 mV), 3.2 pF from vbpl to vbp (419 mV): no cure.
-- Fix: one vbp line and one PMOS unit (W=8 L=2) for I1 and the partners; the same bench read
-  30.6 mV.
+- Fix: one vbp line and one PMOS unit (W=8 L=2) for I1 and the partners; the same bench (an ngspice
+  run of its tt deck outside signoff, the partners' lines edited) read 30.6 mV.
 
 ## F14. Switching the partners from the segment's driver did not help by itself
 - Seen: cmstep bench, tt (first cut of the bench): the 0 -> 12 jump gave a 573 mV peak and 78 mV
@@ -128,7 +129,8 @@ corner, netlist). All runs below are `signoff sim` runs on the schematic netlist
 - Fix: the core drives each segment's partners through a NAND of gi and a copy of gi (gl): the
   partners turn off as soon as the dump switch takes the segment, and turn on slowly after the
   segment reaches the output, so that the segment's current removes the drains' charge: 40.5 mV
-  20 ns after the jump (same bench, tt, the NAND's pull-down W=0.42 L=0.5).
+  20 ns after the jump (same bench, tt, ngspice runs of its deck outside signoff, netlist edited; the NAND's
+  pull-down W=0.42 L=0.5). See F17 for the extracted core.
 
 ## F15. The replica loop lost margin when its tail was put in saturation
 - Seen: stab bench, ss_cold: pm_replica 59.7 deg (design target 60) once the servo tail MST no
@@ -136,6 +138,43 @@ corner, netlist). All runs below are `signoff sim` runs on the schematic netlist
 - Cause: the starved tail had kept the input pair's gm low; with full current the loop's unity
   gain rose towards its second pole.
 - Fix: Miller cap CM from 20 x 20 to 24 x 24 um: 62.3 deg at ss_cold (stab bench, schematic).
+
+## F16. SFDR at code 0 below the limit at the crossing of ss transistors with low R
+- Seen: sfdr bench, crossing ss_lowrc (ss, 1.62 V, 85 C, low R and C), extracted core, replica
+  reference 0.526 y1r: sfdr_min_dbc 41.2 dBc at code 0 (limit 42); windows bench on the schematic
+  at the same crossing: win_m2_mv 22 mV.
+- Cause: the reference was a tap of y1r = y2r + the level shift, whose res_high_po moves with the
+  R corner: X fell with low R (M2's window shrank) and rose with high R (the output cascodes'
+  shrank: 21 mV at ss 85 C with 0.55 y1r).
+- Attempt: back to 0.55 y1r: 42.1 dBc at ss_lowrc (sfdr bench, extracted core), cascode 21 mV
+  at ss 85 C.
+- Fix: the divider across y2r (~Vgs2) with the tap at 12/19: X no longer moves with R. Windows
+  bench on the schematic: M2 61 mV and cascode 48 mV at ss_lowrc, 86 and 39 mV at ss_hot. The
+  crossing's figures after the fix are in docs/crossings.md.
+
+## F17. The output common mode after a gain change, on the extracted core
+- Seen: cmstep bench, extracted core of commit 71f4584: 20 ns after the change the output
+  common mode was 82 mV from 0.9 V at tt (12 -> 0) and 216 mV at ss_cold (0 -> 12), against 32 mV
+  at tt on the schematic.
+- Cause: the extraction puts ~100 fF of wiring on each gi/gb line (the line runs to both sides'
+  switch slices) and on the gl lines; the drivers' weak pull-downs (W=0.42 L=0.5, chosen for the
+  switches' overlap) then stretch the edges to ~1 ns, and the partners' timing against their
+  segments (F14) no longer holds.
+- Not mended in this issue: the review's 60 mV / 20 ns target is missed on the extracted core
+  (docs/review.md R14, with the figures at every corner in docs/crossings.md).
+
+## F18. The output common mode under mismatch
+- Seen: stab bench over 30 seeded mismatch samples at tt (`make mc-stab`, extracted core,
+  commit 49f04ae): vocm_err_mv 0.5 to 79.7 mV (mean 25.9, sigma 21.0), so some samples lie
+  outside the 0.9 V +/- 60 mV that the vocm row holds at the corners (without mismatch).
+- Cause: the CMFB pair is degenerated to Gm ~10 uS (F5) with split tails, so a current mismatch
+  dI of its tails or of its PMOS mirror ML1/ML2 (16 uA) becomes an input offset dI / Gm: ~1 % is
+  ~16 mV.
+- Attempt: tails of 4 and 16 times the unit's area (W=2 L=4, W=4 L=8; stab bench on the schematic,
+  30 samples and ss_hot): sigma 18.0 mV, worst 80.7 mV, and the tails' margin at ss_hot fell from
+  ~110 to 87 and 67 mV: reverted. The mirror, not the tails, holds most of the offset.
+- Not mended in this issue: a larger mirror, or less degeneration with the loop compensated
+  again, is the next step (docs/review.md, docs/crossings.md).
 
 ## Note: model checks outside signoff
 Decks run by hand without ngspice's "ngbehavior=hsa" (set by signoff's .spiceinit) bin the

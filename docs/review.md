@@ -8,9 +8,9 @@ latest whole run are in the README's results table.
 | finding | what must show it | covered by | status |
 |---|---|---|---|
 | R1 maximum gain short (body effect, load losses) | ac.gain_max_db at every corner; follower gain Vx/Vg printed | ac bench: gain_max_db, fvf_gain (code 12, 1 MHz); M1 body tied to X in the core; PMOS units L=2 for load ro | met at the five corners on the schematic (signoff run) |
-| R2 follower window at code 0 | sfdr at code 0 at every corner; least Vds - Vdsat of M1 and M2 printed | sfdr bench: sfdr_low_dbc, win_m1_mv, win_m2_mv; 0.15 V level shift; replica sets X at 0.6 Y1r | sfdr row met at every corner; the stretch row sfdr_low (48 dBc) is not met everywhere (see signoff/pending and the README) |
-| R3 output stack and mirror drain | steps at every corner; least compliance margin printed | ac bench step rows; idle bench compliance_mv; switch pair under per-branch cascodes; vcasn tracks X | met on the schematic (signoff run) |
-| R4 CM loop across the 4:1 load change | stab.pm_cm_deg every code and corner; CM excursion and settling after each step | stab bench (Tian at vcmfb, all 13 codes); codes bench cm_excursion_mv, cm_unsettled_mv; partners switched by the pins; Miller-compensated CMFB | pm_cm met at every corner (65.2 deg least, commit 929dd8f). The codes bench at tt printed a CM excursion of 90 mV right after a step, settled to 0.7 mV within 100 ns: the partners and the segments do not switch at the same instant. Open: the excursion is not yet reduced |
+| R2 follower window at code 0 | sfdr at code 0 at every corner; least Vds - Vdsat of M1 and M2 printed | sfdr bench: sfdr_low_dbc; windows bench (schematic names, `make windows`): win_m1_mv, win_m2_mv; 0.15 V level shift; replica sets X at 0.632 Y2 | sfdr row met at every corner; the stretch row sfdr_low (48 dBc) is not met everywhere (see signoff/pending and the README) |
+| R3 output stack and mirror drain | steps at every corner; least compliance margin printed | ac bench step rows; windows bench compliance_mv (moved from idle: the extracted core's devices are renumbered); switch pair under per-branch cascodes; vcasn tracks X | met on the schematic (signoff run) |
+| R4 CM loop across the 4:1 load change | stab.pm_cm_deg every code and corner; CM excursion and settling after each step | stab bench (Tian at vcmfb, all 13 codes); codes bench cm_excursion_mv, cm_unsettled_mv; partners switched by the pins; Miller-compensated CMFB | pm_cm met at every corner (65.2 deg least, commit 929dd8f). The codes bench at tt printed a CM excursion of 90 mV right after a step, settled to 0.7 mV within 100 ns: the partners and the segments do not switch at the same instant. The excursion after gain changes is finding R14 below |
 | R5 gate bias settles in tens of us | startup.gain_db every corner, settling time printed; every transient bench checks gp, gn within 5 mV of vgate | startup bench (supply and bias ramp from 0, tone at 120 us, settle_us); tran, codes, idle, sfdr, sfdr_codes and startup include benches/gate_check.ctl, which voids the run when the gates are off by more than 5 mV (tests/test_gate_check.py) | met on the schematic (signoff run) |
 | R6 bandwidth: pole at Y | ac.bw_mhz every corner; Y-pole estimate printed | ac bench bw_mhz; stab bench ugf_fvf_dm_mhz (the follower loop's unity gain, the Y pole's estimate) | met on the schematic (signoff run) |
 | R7 noise sum | noise.vn_in_nv at ss_hot, five largest contributors printed | noise bench with tools/noise_report.py: vn_top1..5_nv, vn_rs_nv (the poly resistors do make noise) | met on the schematic at ss_hot (17.1 nV/rtHz); above the 15 nV/rtHz design target |
@@ -19,5 +19,13 @@ latest whole run are in the README's results table.
 | lesser: CI time | CI within 30 minutes | .ci/run prints its time | measured at the end of the issue (closing note) |
 | lesser: output CM follows input CM; 0.85 and 0.95 V input CM at ss_cold outside CI | datasheet statement; a run outside CI | README pins table states it; one ngspice run outside CI at ss_cold, code 12, schematic netlists of commit b710bee with the fixture's input CM set to 0.85, 0.9 and 0.95 V (op and .ac): output CM 0.847, 0.896, 0.944 V; gain 9.89, 9.84, 9.77 dB | done once, outside CI (the deck is not kept); the datasheet is not built yet |
 | lesser: follower halves couple through RS: break differentially | stab breaks the follower loop differentially | stab bench pm_fvf_dm_deg | done |
-| lesser: complementary switch edges overlap | checked in the codes bench | codes bench node_a_glitch_mv (the smallest segment's node A while the pins move); drivers with strong pull-up, weak pull-down, so both driver outputs rise fast and fall slowly | open: the run of commit 929dd8f printed 385 mV at tt. The glitch settles within the step (the step error is 0.12 dB), but the bench does not yet show whether it is gate charge coupled onto node A or a moment with both switches off: the gate waveforms still have to be read |
+| lesser: complementary switch edges overlap | checked in the codes bench | codes bench node_a_glitch_mv (the smallest segment's node A while the pins move); drivers with strong pull-up, weak pull-down, so both driver outputs rise fast and fall slowly | answered in R15 below: the overlap holds on the turn-off edge; on the turn-on edge both switches are off for ~160 ps (node A glitch), recovered within the step |
 | case 1 of the second review: the follower's common-mode loop is less stable than its differential loop (k = 1 + 2/(gm1 RS)) | the follower loop measured both ways, the lesser margin reported, 60 deg target on both | stab bench: the break at the followers' drains driven differentially (pm_fvf_dm_deg) and in phase (pm_fvf_cm_deg); pm_fvf_deg is the lesser | both above 60 deg at every corner run (tt: 85.7 deg differential, 81.2 deg common mode) |
+| R10 replica servo and vcasn source out of headroom at 1.62 V | each device's Vds - Vdsat and V(A) - V(X) printed at every corner; >= 50 mV, within 5 mV | stab bench: margin_mst_mv, margin_mcb0_mv, margin_mp2_mv, va_minus_vx_mv (and va_minus_vx_dump_mv for a dumping segment); MCB0 and MST low-Vdsat W=192 L=4 on their own line vbq, MPA/MPB bodies on st, RV puts MCB1 at the cascodes' Vds | met: sign-off run and docs/crossings.md; least MST 219 mV, MCB0 139 mV, MP2 78 mV (crossing ss_lowrc); V(A) - V(X) within 5 mV at the five corners, 5.7 mV at ss_lowrc. A dumping segment's node A sits 3-27 mV above X (its dump cascode's drain at vdd): answered, no output current flows through it |
+| R11 CMFB tail sources at the edge | MTA/MTB margin >= 100 mV at ss_hot, printed | stab bench margin_tail_mv; pair MA/MB W=16 L=0.5 (Vgs ~90 mV lower) | met: sign-off run (five corners) and crossings (least 110.7 mV, ss_cold_hv) |
+| R12 window figures miss the devices at the edge; PMOS Vdsat in the texts | win_i1_mv and win_cas_mv per code, >= 60 mV at every corner; texts corrected | windows bench (`make windows`, schematic, nine corners): win_i1_mv, win_cas_mv per code; PMOS unit W=8 L=2 (I1, partners, replica, bias diode); cascodes L=0.25, 2 um a unit; texts and failures F3 corrected | I1 met (>= 106 mV); the output cascode keeps 39.3 mV at ss_hot and 47.6 mV at ss_lowrc (>= 74.6 elsewhere): the 60 mV target is missed at those two, the margin is positive (docs/crossings.md). The window figures moved from sfdr to the windows bench because the extracted core has no device names |
+| R13 wire loads missing or too small | every signal net's load estimated from the floorplan; bw >= 120 MHz on them | the core drawn and extracted (its own nets); estimates in the load (outputs 40 fF, vcmfb 20 fF, gl 30 fF each) and the input (gp/gn 12 fF), reasons in the schematics; RS capacitive degeneration (CSX1/CSX2, failures F12) | bw at ss_hot on the extracted core: see the README (sign-off run); >= 121.5 MHz at the crossings |
+| R14 output CM jumps when the gain changes | excursion and settling after a 1-code step and a 0 -> 12 jump, up and down; within 60 mV 20 ns after any change, every corner | cmstep bench (`make cmstep`, extracted core, nine corners); the partners switched from each segment's own driver (gl, a NAND of gi and a copy of gi; failures F14) | partly met: every 1-code step within 23 mV at 20 ns at every corner; the full jumps meet it at ff_cold, ss_cold_hv, ff_highrc and miss elsewhere (up to 234.5 mV at ss_lowrc; 78.9 mV at tt; failures F17). Open |
+| R15 lesser: divider current, vcasn decoupling, node-A glitch, idle current | each mended or answered | replica MDC returns the divider's current (M2R 6.01 against 5.93 uA a unit); CV 3.2 pF on vcasn; idle bench idd_min_ma | mended: density and decoupling. Answered, node A: the gate waveforms (cmstep deck at tt, schematic, 20 ps steps) show gb0 falling through ~1.2 V (MSD off) at 300.27 ns while gi0 passes ~1.2 V (MSO on) only at 300.43 ns: ~160 ps with both switches off on the turn-on edge, in which the segment's M3 units pull node A from 0.62 to 0.16 V; the weak pull-downs give overlap on the turn-off edge only. It recovers within the step (step error met). Answered, idle current: the supply moves with the code by the CMFB trim's share (idd_min_ma at code 0, idd_ma at code 12), which the operating point at code 0 read as less |
+| crossings (the specification's rule before the corners count as closed) | each block's shortest bench at the four crossings; a miss mended and kept as a corner, or listed | `make crossings` (design/agrella_design.toml) | done: docs/crossings.md; SFDR at ss_lowrc was 41.2 dBc before the reference moved to y2r (failures F16), 43.4 dBc after; no row missed, no corner added |
+| mismatch of the stab bench (the issue's part 4) | pm_cm and vocm over 30 samples, recorded | `make mc-stab` (docs/crossings.md) | margins held (pm_cm >= 67.0 deg); vocm_err up to 79.7 mV in 2 of 30 samples (sigma 21.0 mV): the CMFB's offset through its low Gm (failures F18). Open |
