@@ -21,10 +21,10 @@ latest whole run are in the README's results table.
 | lesser: follower halves couple through RS: break differentially | stab breaks the follower loop differentially | stab bench pm_fvf_dm_deg | done |
 | lesser: complementary switch edges overlap | checked in the codes bench | codes bench node_a_glitch_mv (the smallest segment's node A while the pins move); drivers with strong pull-up, weak pull-down, so both driver outputs rise fast and fall slowly | answered in R15 below: the overlap holds on the turn-off edge; on the turn-on edge both switches are off for ~160 ps (node A glitch), recovered within the step |
 | case 1 of the second review: the follower's common-mode loop is less stable than its differential loop (k = 1 + 2/(gm1 RS)) | the follower loop measured both ways, the lesser margin reported, 60 deg target on both | stab bench: the break at the followers' drains driven differentially (pm_fvf_dm_deg) and in phase (pm_fvf_cm_deg); pm_fvf_deg is the lesser | both above 60 deg at every corner run (tt: 85.7 deg differential, 81.2 deg common mode) |
-| R10 replica servo and vcasn source out of headroom at 1.62 V | each device's Vds - Vdsat and V(A) - V(X) printed at every corner; >= 50 mV, within 5 mV | stab bench: margin_mst_mv, margin_mcb0_mv, margin_mp2_mv, va_minus_vx_mv (and va_minus_vx_dump_mv for a dumping segment); MCB0 and MST low-Vdsat W=192 L=4 on their own line vbq, MPA/MPB bodies on st, RV puts MCB1 at the cascodes' Vds | met: sign-off run and docs/crossings.md; least MST 219 mV, MCB0 139 mV, MP2 78 mV (crossing ss_lowrc); V(A) - V(X) within 5 mV at the five corners, 5.7 mV at ss_lowrc. A dumping segment's node A sits 3-27 mV above X (its dump cascode's drain at vdd): answered, no output current flows through it |
-| R11 CMFB tail sources at the edge | MTA/MTB margin >= 100 mV at ss_hot, printed | stab bench margin_tail_mv; pair MA/MB W=16 L=0.5 (Vgs ~90 mV lower) | met: sign-off run (five corners) and crossings (least 110.7 mV, ss_cold_hv) |
+| R10 replica servo and vcasn source out of headroom at 1.62 V | each device's Vds - Vdsat and V(A) - V(X) printed at every corner; >= 50 mV, within 5 mV | stab bench: margin_mst_mv, margin_mcb0_mv, margin_mp2_mv, va_minus_vx_mv (and va_minus_vx_dump_mv for a dumping segment); MCB0 and MST low-Vdsat W=192 L=4 on their own line vbq, MPA/MPB bodies on st, RV puts MCB1 at the cascodes' Vds | margins met (sign-off run of 852299f, five corners: least MST 82.0 mV and MCB0 90.4 mV at ss_cold, MP2 75.1 mV at ss_hot; crossings: MP2 78.3 mV at ss_lowrc); V(A) - V(X) 1.8-4.0 mV at four corners but 7.3 mV at ss_cold and 5.7 mV at ss_lowrc: the 5 mV target is missed there (was 9-15 mV). A dumping segment's node A sits 3-27 mV above X (its dump cascode's drain at vdd): answered, no output current flows through it |
+| R11 CMFB tail sources at the edge | MTA/MTB margin >= 100 mV at ss_hot, printed | stab bench margin_tail_mv; pair MA/MB W=16 L=0.5 (Vgs ~90 mV lower) | met: sign-off run of 852299f (least 106.0 mV at ss_cold, 110.6 mV at ss_hot) and crossings (least 110.7 mV, ss_cold_hv) |
 | R12 window figures miss the devices at the edge; PMOS Vdsat in the texts | win_i1_mv and win_cas_mv per code, >= 60 mV at every corner; texts corrected | windows bench (`make windows`, schematic, nine corners): win_i1_mv, win_cas_mv per code; PMOS unit W=8 L=2 (I1, partners, replica, bias diode); cascodes L=0.25, 2 um a unit; texts and failures F3 corrected | I1 met (>= 106 mV); the output cascode keeps 39.3 mV at ss_hot and 47.6 mV at ss_lowrc (>= 74.6 elsewhere): the 60 mV target is missed at those two, the margin is positive (docs/crossings.md). The window figures moved from sfdr to the windows bench because the extracted core has no device names |
-| R13 wire loads missing or too small | every signal net's load estimated from the floorplan; bw >= 120 MHz on them | the core drawn and extracted (its own nets); estimates in the load (outputs 40 fF, vcmfb 20 fF, gl 30 fF each) and the input (gp/gn 12 fF), reasons in the schematics; RS capacitive degeneration (CSX1/CSX2, failures F12) | bw at ss_hot on the extracted core: see the README (sign-off run); >= 121.5 MHz at the crossings |
+| R13 wire loads missing or too small | every signal net's load estimated from the floorplan; bw >= 120 MHz on them | the core drawn and extracted (its own nets); estimates in the load (outputs 40 fF, vcmfb 20 fF, gl 30 fF each) and the input (gp/gn 12 fF), reasons in the schematics; RS capacitive degeneration (CSX1/CSX2, failures F12) | met: bw on the extracted core 134.2 MHz at ss_hot, 142.5-211.3 MHz elsewhere (sign-off runs of 852299f, both configurations); >= 121.5 MHz at the crossings |
 | R14 output CM jumps when the gain changes | excursion and settling after a 1-code step and a 0 -> 12 jump, up and down; within 60 mV 20 ns after any change, every corner | cmstep bench (`make cmstep`, extracted core, nine corners); the partners switched from each segment's own driver (gl, a NAND of gi and a copy of gi; failures F14) | partly met: every 1-code step within 23 mV at 20 ns at every corner; the full jumps meet it at ff_cold, ss_cold_hv, ff_highrc and miss elsewhere (up to 234.5 mV at ss_lowrc; 78.9 mV at tt; failures F17). Open |
 | R15 lesser: divider current, vcasn decoupling, node-A glitch, idle current | each mended or answered | replica MDC returns the divider's current (M2R 6.01 against 5.93 uA a unit); CV 3.2 pF on vcasn; idle bench idd_min_ma | mended: density and decoupling. Answered, node A: the gate waveforms (cmstep deck at tt, schematic, 20 ps steps) show gb0 falling through ~1.2 V (MSD off) at 300.27 ns while gi0 passes ~1.2 V (MSO on) only at 300.43 ns: ~160 ps with both switches off on the turn-on edge, in which the segment's M3 units pull node A from 0.62 to 0.16 V; the weak pull-downs give overlap on the turn-off edge only. It recovers within the step (step error met). Answered, idle current: the supply moves with the code by the CMFB trim's share (idd_min_ma at code 0, idd_ma at code 12), which the operating point at code 0 read as less |
 | crossings (the specification's rule before the corners count as closed) | each block's shortest bench at the four crossings; a miss mended and kept as a corner, or listed | `make crossings` (design/agrella_design.toml) | done: docs/crossings.md; SFDR at ss_lowrc was 41.2 dBc before the reference moved to y2r (failures F16), 43.4 dBc after; no row missed, no corner added |
