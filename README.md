@@ -31,29 +31,29 @@ w(0) = 0.2512; segment k carries 10^(-(k-1)/20) - 10^(-k/20) of the output curre
 ## Results
 
 <!-- results start -->
-Figures from `signoff run signoff/agrella.toml` on commit 929dd8f (2026-12-22), run whole in a fresh clone by `.ci/run`; every block simulated as its schematic (xschem netlist with estimated wire loads), at the corners and mismatch samples that each row names. "Where" is the corner (or sample) of the worst figure; "Least" and "Greatest" span the corners. Rows of parts not built yet read "not measured" and stand in `signoff/pending`.
+Figures from `signoff run signoff/agrella.toml` on commit 852299f (2026-12-23), run whole in a fresh clone by `.ci/run`; the drawn core (agrella_core) simulated as its extraction (C only, from layout/agrella_core.tcl), the other five blocks as their schematics (xschem netlists with estimated wire loads), at the corners and mismatch samples that each row names; signoff's status column says "on the schematic" for every row of this configuration of kind models, whose netlists are listed here. "Where" is the corner (or sample) of the worst figure; "Least" and "Greatest" span the corners. Rows of parts not built yet read "not measured" and stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain, 10 +/- 1.5 dB, every corner | at least 8.5, at most 11.5 | 9.2042 | dB | ss_hot | 9.2042 | 10.097 | met on the schematic |
-| Smallest 1 dB step over all codes (monotonic), every corner | at least 0.7 | 0.87121 | dB | ss_hot | 0.87121 | 0.88128 | met on the schematic |
-| Largest 1 dB step over all codes, every corner | at most 1.3 | 1.0505 | dB | ff_hot | 1.0371 | 1.0505 | met on the schematic |
-| Smallest step over all codes, every mismatch sample | at least 0.7 | 0.86952 | dB | tt sample 28 | 0.86952 | 0.88574 | met on the schematic |
-| Largest step over all codes, every mismatch sample | at most 1.3 | 1.0519 | dB | tt sample 15 | 1.0362 | 1.0519 | met on the schematic |
-| -3 dB bandwidth at maximum gain, every corner | at least 100 | 124.82 | MHz | ss_hot | 124.82 | 191.94 | met on the schematic |
-| SFDR, 20 MHz tone, 300 mVppd out, top, middle and bottom codes, every corner | at least 42 | 44.634 | dBc | ss_cold | 44.634 | 56.145 | met on the schematic |
-| SFDR, 20 MHz tone, 300 mVppd out, every code, typical | at least 42 | 46.536 | dBc | tt | 46.536 | 46.536 | met on the schematic |
-| Stretch: SFDR at the lowest code | at least 48 | 44.634 | dBc | ss_cold | 44.634 | 56.145 | missed on the schematic (stretch) |
-| Input-referred noise at 10 MHz, maximum gain, ss and 85 C | at most 20 | 17.065 | nV/rtHz | ss_hot | 17.065 | 17.065 | met on the schematic |
-| Phase margin of the common-mode loop, least over all codes | at least 50 | 65.231 | deg | ff_hot | 65.231 | 74.437 | met on the schematic |
-| Phase margin of the follower loop, least over all codes | at least 50 | 80.479 | deg | ff_cold | 80.479 | 84.837 | met on the schematic |
-| Phase margin of the replica loop that sets the gate level | at least 50 | 66.86 | deg | ff_cold | 66.86 | 70.831 | met on the schematic |
-| Output common mode within 0.9 V +/- 60 mV, worst over all codes | at most 60 | 7.9578 | mV | ff_hot | 4.5307 | 7.9578 | met on the schematic |
-| Supply current, worst over codes, from a transient | at most 2.8 | 2.1254 | mA | tt | 2.1254 | 2.1254 | met on the schematic |
-| Untrimmed output offset, sigma over mismatch samples (reported, does not gate) | no limit | 6.9663 | mV | tt, sigma of 30 samples | 6.9663 | 6.9663 | measured on the schematic (stretch) |
-| Whole circuit in transient, 20 MHz tone at maximum gain, every corner | at least 8.5, at most 11.5 | 9.0053 | dB | ss_hot | 9.0053 | 10.014 | met on the schematic |
-| Whole circuit in transient, gain stepped through all 13 codes by its pins, worst step error | at most 0.3 | 0.1216 | dB | tt | 0.1216 | 0.1216 | met on the schematic |
-| Gain at maximum code after the supply ramps from 0 V, every corner | at least 8.5, at most 11.5 | 9.0014 | dB | ss_hot | 9.0014 | 10.011 | met on the schematic |
+| Maximum gain, 10 +/- 1.5 dB, every corner | at least 8.5, at most 11.5 | 9.5785 | dB | ss_hot | 9.5785 | 10.038 | met on the schematic |
+| Smallest 1 dB step over all codes (monotonic), every corner | at least 0.7 | 0.87375 | dB | ss_hot | 0.87375 | 0.8803 | met on the schematic |
+| Largest 1 dB step over all codes, every corner | at most 1.3 | 1.049 | dB | ff_hot | 1.0404 | 1.049 | met on the schematic |
+| Smallest step over all codes, every mismatch sample | at least 0.7 | 0.8658 | dB | tt sample 10 | 0.8658 | 0.88698 | met on the schematic |
+| Largest step over all codes, every mismatch sample | at most 1.3 | 1.0545 | dB | tt sample 1 | 1.037 | 1.0545 | met on the schematic |
+| -3 dB bandwidth at maximum gain, every corner | at least 100 | 134.19 | MHz | ss_hot | 134.19 | 211.26 | met on the schematic |
+| SFDR, 20 MHz tone, 300 mVppd out, top, middle and bottom codes, every corner | at least 42 | 43.214 | dBc | ss_cold | 43.214 | 52.193 | met on the schematic |
+| SFDR, 20 MHz tone, 300 mVppd out, every code, typical | at least 42 |  | dBc |  |  |  | not measured |
+| Stretch: SFDR at the lowest code | at least 48 | 43.214 | dBc | ss_cold | 43.214 | 52.193 | missed on the schematic (stretch) |
+| Input-referred noise at 10 MHz, maximum gain, ss and 85 C | at most 20 | 17.659 | nV/rtHz | ss_hot | 17.659 | 17.659 | met on the schematic |
+| Phase margin of the common-mode loop, least over all codes | at least 50 | 66.059 | deg | ff_hot | 66.059 | 79.691 | met on the schematic |
+| Phase margin of the follower loop, least over all codes | at least 50 | 75.402 | deg | ss_cold | 75.402 | 80.195 | met on the schematic |
+| Phase margin of the replica loop that sets the gate level | at least 50 | 62.18 | deg | ss_cold | 62.18 | 68.928 | met on the schematic |
+| Output common mode within 0.9 V +/- 60 mV, worst over all codes | at most 60 | 11.051 | mV | ff_hot | 5.9174 | 11.051 | met on the schematic |
+| Supply current, worst over codes, from a transient | at most 2.8 | 2.1737 | mA | tt | 2.1737 | 2.1737 | met on the schematic |
+| Untrimmed output offset, sigma over mismatch samples (reported, does not gate) | no limit | 8.4784 | mV | tt, sigma of 30 samples | 8.4784 | 8.4784 | measured on the schematic (stretch) |
+| Whole circuit in transient, 20 MHz tone at maximum gain, every corner | at least 8.5, at most 11.5 | 9.4028 | dB | ss_hot | 9.4028 | 9.9398 | met on the schematic |
+| Whole circuit in transient, gain stepped through all 13 codes by its pins, worst step error | at most 0.3 | 0.1238 | dB | tt | 0.1238 | 0.1238 | met on the schematic |
+| Gain at maximum code after the supply ramps from 0 V, every corner | at least 8.5, at most 11.5 | 9.3991 | dB | ss_hot | 9.3991 | 9.9366 | met on the schematic |
 | Verilog-A model against transistors, worst gain error over all codes | at most 0.3 |  | dB |  |  |  | not measured |
 | Stretch: IM3, tones at 19 and 21 MHz, 150 mVppd each at the output (model), worst code | at most -50 |  | dBc |  |  |  | not measured (stretch) |
 | Self-checking bench of the gain logic against its reference model: failures | at most 0 |  |  |  |  |  | not measured |
@@ -64,6 +64,21 @@ Figures from `signoff run signoff/agrella.toml` on commit 929dd8f (2026-12-22), 
 
 (This section is written by tools/readme_results.py from the run's table.)
 <!-- results end -->
+
+That run's verdict was SIGNOFF FAIL, for one item only: the sfdr_codes row (every code at tt)
+gave no value, because its ngspice run (13 tones on the extracted core) passed signoff's default
+limit of 30 minutes. Commit d84dbc1 gives the three long benches 60 minutes; the row's figure from
+its own run is in `docs/crossings.md` (section "sfdr_codes"). Every other row above is met or is
+a part not built yet, and the planted circuit fault was caught (faults 1 of 1).
+
+The drawn core's own configuration, `signoff run signoff/agrella_core.toml`, in the same CI run of
+commit 852299f: SIGNOFF PASS (DRC in both decks, LVS, C extraction, the planted layout fault
+caught by LVS). Area 48,335 um2 (189.95 x 254.46 um), wiring capacitance 4,986 fF in all.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| -3 dB bandwidth at maximum gain, every corner, with the core drawn and extracted | at least 100 | 134.19 | MHz | ss_hot | 134.19 | 211.26 | met |
+
 
 ## Pins
 

@@ -176,6 +176,14 @@ corner, netlist). All runs below are `signoff sim` runs on the schematic netlist
 - Not mended in this issue: a larger mirror, or less degeneration with the loop compensated
   again, is the next step (docs/review.md, docs/crossings.md).
 
+## F19. The every-code SFDR bench ran past its time limit in CI
+- Seen: CI run of commit 852299f (.ci/run in a fresh clone, 8 cores): the sfdr_codes row gave
+  no value, "ngspice had not finished after 30 minutes"; the verdict was SIGNOFF FAIL for that
+  item alone. The run took ~51 minutes in all (both configurations).
+- Cause: on the extracted core (one device per finger, ~1,700 devices and ~1,900 capacitors) each
+  0.55 us tone took ~2.5 minutes with the other benches sharing the cores: 13 tones ~33 minutes.
+- Fix: minutes = 60 for sfdr_codes, codes and startup in signoff/agrella.toml (commit d84dbc1).
+
 ## Note: model checks outside signoff
 Decks run by hand without ngspice's "ngbehavior=hsa" (set by signoff's .spiceinit) bin the
 multi-finger L=0.15 switches differently and stop with "u0 ... is not positive" at -40 C. Runs

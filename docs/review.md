@@ -16,7 +16,7 @@ latest whole run are in the README's results table.
 | R7 noise sum | noise.vn_in_nv at ss_hot, five largest contributors printed | noise bench with tools/noise_report.py: vn_top1..5_nv, vn_rs_nv (the poly resistors do make noise) | met on the schematic at ss_hot (17.1 nV/rtHz); above the 15 nV/rtHz design target |
 | R8 amplifier ranges at ss_cold | each amplifier's output margin to its rails, vdd - vgate, every corner | stab bench margin_cmfb_mv, margin_servo_mv, vdd_minus_vgate_mv; lvt pair in the CMFB, two-stage replica servo | printed at every corner (signoff run) |
 | R9 SFDR tone sized from nominal gain | vout_mvppd within 300 +/- 10 mVppd at every code run | sfdr and sfdr_codes benches size the tone from an .ac run of the code; tools/spectrum.py prints vout_mvppd_code_N | printed; see the run logs |
-| lesser: CI time | CI within 30 minutes | .ci/run prints its time | measured at the end of the issue (closing note) |
+| lesser: CI time | CI within 30 minutes | .ci/run prints its time | missed: ~51 minutes on 8 cores for commit 852299f with the core extracted (12 minutes on the schematic before); the every-code SFDR bench alone runs ~33 minutes (failures F19). Open |
 | lesser: output CM follows input CM; 0.85 and 0.95 V input CM at ss_cold outside CI | datasheet statement; a run outside CI | README pins table states it; one ngspice run outside CI at ss_cold, code 12, schematic netlists of commit b710bee with the fixture's input CM set to 0.85, 0.9 and 0.95 V (op and .ac): output CM 0.847, 0.896, 0.944 V; gain 9.89, 9.84, 9.77 dB | done once, outside CI (the deck is not kept); the datasheet is not built yet |
 | lesser: follower halves couple through RS: break differentially | stab breaks the follower loop differentially | stab bench pm_fvf_dm_deg | done |
 | lesser: complementary switch edges overlap | checked in the codes bench | codes bench node_a_glitch_mv (the smallest segment's node A while the pins move); drivers with strong pull-up, weak pull-down, so both driver outputs rise fast and fall slowly | answered in R15 below: the overlap holds on the turn-off edge; on the turn-on edge both switches are off for ~160 ps (node A glitch), recovered within the step |
