@@ -133,3 +133,10 @@ Every margin holds over the samples. The output common mode does not: 2 of 30 sa
 than 60 mV from 0.9 V (docs/failures.md F18). The vocm row of the specification holds at the
 corners, where it is met; the mismatch spread is recorded here and open in docs/review.md. The
 step rows over 30 samples and the untrimmed offset's sigma are in the sign-off run (README).
+
+## sfdr_codes
+
+The every-code SFDR row at tt gave no value in the CI run of 852299f (time-out, docs/failures.md
+F19). Its own run, `signoff sim signoff/agrella.toml sfdr_codes --corner tt` in a fresh clone of
+commit d84dbc1 (minutes = 60; extracted core), took 31 min 55 s alone and read sfdr_min_dbc
+47.651 dBc (worst code 0; limit 42): met.
