@@ -58,5 +58,5 @@ The extraction has no p-well/deep-n-well junction: the follower's body (x) misse
 | vcasn | a replica unit and cascode | a cascode replica over a switch replica into the replica's X | node A at X: M3 copies M2 at equal Vds. SFDR at code 0, ss 85 C: 44.1 dBc with the first cut's fixed vcasn stack (a scratch transient at 288 mVppd out, not a bench run), 49.5 dBc in the sign-off run of commit 515580f |
 | replica reference | mid-window | 10/19 = 0.526 Y1r (first cut 0.55) | M2's window against the output cascodes' at ss 85 C, with node A now held at X (review R12) |
 | segment cascodes | (not given) | nfet_01v8_lvt L=0.25, 2 um a unit (first cut L=0.5, 1.5 um) | |Vdsat| 0.10 V at ss 85 C: the always-on cascode's margin at the 0.825 V trough (review R12) |
-| RS | ~1.3 kohm | ~1.15 kohm with ~0.5 pF across it (CSX1/CSX2) | capacitive degeneration: the extracted core's bandwidth at ss 85 C (failures F12) |
+| RS capacitors | (none) | ~0.5 pF across RS (CSX1/CSX2, one each way round) | capacitive degeneration: the extracted core's bandwidth at ss 85 C (failures F12) |
 | partner drive | the gain pins | a NAND of gi and a copy of gi in each segment's driver (gl) | the output common mode after a gain change (review R14, failures F14) |
