@@ -10,9 +10,14 @@
 #   make windows   the devices' saturation margins over the signal, nine corners (schematic)
 #   make cmstep    the output common mode after gain changes, nine corners (outside the sign-off)
 #   make mc-stab   the stab bench over 30 seeded mismatch samples at typical
+#   make layout    the drawn core (Magic), make pex its extraction (section below)
+#   make model     the Verilog-A model compiled by OpenVAF; make imd its long records (below)
+#   make logic     the gain logic for d_cosim (Icarus); make flow the logic through OpenROAD
+#   make datasheet docs/datasheet.md and docs/plots/ from the last sign-off run (after make check)
 #   make test      the project's own tests (pytest)
-#   make check     what CI runs: netlists, decks, the drawn core, tests, the whole signoff run of
-#                  both configurations (the drawn core's, then the whole amplifier's), the pending list
+#   make check     what CI runs: netlists, decks, the drawn core, the model and the logic built
+#                  from source, tests, the whole signoff run of both configurations (the drawn
+#                  core's, then the whole amplifier's), the pending list
 
 PDK_ROOT    ?= /opt/pdk
 PDK         ?= sky130A
@@ -116,7 +121,7 @@ test:
 
 # The sign-off: only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 # item that failed stands in signoff/pending, which is printed after the run.
-check: netlist benches layout test
+check: netlist benches layout model logic test
 	signoff run signoff/agrella_core.toml
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending: what is not met or not built yet ----"
@@ -141,3 +146,56 @@ pex: netlist
 	  b=l.top_cell().dbbox(); print('agrella_core.area_um2 = %.1f  (%.2f x %.2f um)' % (b.area(), b.width(), b.height()))"
 	@awk '/^C/ { v = $$4; if (v ~ /f$$/) v *= 1; s += v } END { printf "agrella_core.wiring_fF = %.1f\n", s * 1e15 }' \
 	  build/extracted/agrella_core.spice
+
+# ---- Gain logic (rtl/agrella_gainctl.sv) -------------------------------------------------------
+#   make logic     the gain logic compiled for ngspice's d_cosim (Icarus, through ivlng):
+#                  build/logic/agrella_gainctl.vvp, which benches/codes.sp loads through $ROOT
+#   make flow      the gain logic through the stock OpenROAD flow (sky130hd) to a routed block,
+#                  OpenSTA at slow and fast: build/flow (flow/run.sh); prints its three figures
+# The sign-off's own logic and flow benches (signoff/agrella.toml) compile and run in their run
+# folders; the codes bench needs build/logic, so `make check` builds it first.
+.PHONY: logic flow
+logic: build/logic/agrella_gainctl.vvp
+
+build/logic/agrella_gainctl.vvp: rtl/agrella_gainctl.sv tb/agrella_gainctl_cosim.sv | build/logic
+	iverilog -g2012 -Wall -s agrella_gainctl_cosim -o $@ tb/agrella_gainctl_cosim.sv rtl/agrella_gainctl.sv
+
+build/logic:
+	mkdir -p $@
+
+flow:
+	sh flow/run.sh build/flow
+
+
+# ---- Datasheet (tools/datasheet.py) -----------------------------------------------------------
+#   make datasheet  docs/datasheet.md and docs/plots/*.png from the last sign-off runs of both
+#                   configurations (run after make check); DATASHEET_ARGS passes more options,
+#                   e.g. DATASHEET_ARGS='--from ac=/tmp/ac_run --clone /tmp/ac_run=.'
+DATASHEET_RUN  ?= build/signoff/agrella
+DATASHEET_CORE ?= build/signoff/agrella_core
+DATASHEET_ARGS ?=
+
+.PHONY: datasheet
+datasheet:
+	python3 tools/datasheet.py $(DATASHEET_RUN) $(DATASHEET_CORE) $(DATASHEET_ARGS)
+
+# ---- Verilog-A model and its long records (model/agrella.va) -----------------------------------
+#   make model   model/agrella.va compiled by OpenVAF: build/model/agrella.osdi (the model and imd
+#                benches of signoff/agrella.toml load it)
+#   make imd     the model fitted at tt (the model bench through signoff sim, the extracted core:
+#                build/imd/fit), then the long records on that model in build/imd (two tones at 19
+#                and 21 MHz, 150 mVppd each out, 4 us record, every code; the 20 MHz single-tone
+#                SFDR at 300 mVppd out, 2 us record, every code); writes the table docs/imd.md
+.PHONY: model imd
+model: build/model/agrella.osdi
+
+build/model/agrella.osdi: model/agrella.va | build/model
+	openvaf $< -o $@
+
+build/model:
+	mkdir -p $@
+
+imd: netlist layout model
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/imd/fit
+	python3 tools/imd.py long --card build/imd/fit/spec/model/tt/agrella_fit.spice --out build/imd --doc docs/imd.md
+

@@ -4,6 +4,8 @@
 * fvf_gain (follower Vx/Vg at code 12, 1 MHz, review R1), gain_min_db (code 0), peak_db (code 12:
 * the largest gain over frequency above the 1 MHz gain; the capacitive degeneration of RS lifts the
 * response near the poles, and this shows by how much).
+* Each code's response (v(outp) v(outn) v(sp) v(sn), 1e5 to 2e9 Hz) is written to ac_c<code>.raw in
+* the run's folder, for the datasheet (tools/datasheet.py); the figures do not depend on it.
 .param vdd=1.8 code=12
 .include benches/fixture.spice
 .include benches/pins_code.spice
@@ -26,6 +28,8 @@ while c < 13
   alterparam code = $&c
   reset
   ac dec 20 1e5 2e9
+  set rawname = ac_c{$&c}.raw
+  write $rawname v(outp) v(outn) v(sp) v(sn)
   let av = vdb(outp, outn)
   meas ac g1m find av at=1e6
   let gains[c] = g1m

@@ -4,6 +4,7 @@
 * divided by the differential gain at 10 MHz (from an .ac run at the same point).
 * Also printed: the output noise (vn_out_nv), and the largest contributors, input-referred, by
 * tools/noise_report.py (run as this bench's post script) from the noise plot written here.
+* A sweep over frequency for the datasheet follows (not a figure).
 .param vdd=1.8 code=12
 .include benches/fixture.spice
 .include benches/pins_code.spice
@@ -25,5 +26,13 @@ echo "av_10mhz = $gain10"
 echo "vn_out_nv = $&vnon"
 echo "vn_in_nv = $&vni"
 write noise.raw all
+* The datasheet's curve: the same two analyses from 100 kHz to 1 GHz (5 points a decade), written
+* apart (ac_sweep.raw, noise_sweep.raw); the figures above come from the 10 MHz runs alone.
+ac dec 5 1e5 1e9
+write ac_sweep.raw v(outp) v(outn) v(sp) v(sn)
+noise v(outp, outn) Vsp dec 5 1e5 1e9
+* this deck's plots: noise1 (10 MHz density), noise2 (the sweep's density), noise3 (integrated)
+setplot noise2
+write noise_sweep.raw onoise_spectrum
 .endc
 .end

@@ -1,0 +1,49 @@
+* model bench, model runs: the Verilog-A model agrella_va with its fitted card, through the same
+* fixture as the transistors (benches/fixture.spice, benches/pins_code.spice).
+* A template: tools/model_bench.py fills in @VDD@ and @TEMP@ (the corner's), @ROOT@ (the
+* project), @OSDI@ (build/model/agrella.osdi) and @CARD@ (agrella_fit.spice, the fitted card), and
+* runs it in the bench's folder. No transistor is simulated here, so the kit's models are not
+* included. Results, as raw files:
+*   model_op_c<n>.raw   operating point per code
+*   model_ac_c<n>.raw   .ac per code, 1 kHz to 2 GHz (the transistors' sweep)
+*   model_noise.raw     .noise at code 12, 100 kHz to 1 GHz
+*   model_tone_c0.raw   code 0, a 20 MHz tone sized for 300 mVppd out, 0.55 us
+.param vdd=@VDD@ code=12 sac=0.5 vid=0
+.temp @TEMP@
+.include @ROOT@/benches/fixture.spice
+.include @ROOT@/benches/pins_code.spice
+.include @ROOT@/model/agrella_model.spice
+.include @CARD@
+Vsp sp cm dc 0 ac {sac} sin(0 {vid/2} 20e6)
+Vsn sn cm dc 0 ac {sac} 180 sin(0 {-vid/2} 20e6)
+.control
+pre_osdi @OSDI@
+set wr_singlescale
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12
+  alterparam code = $c
+  reset
+  op
+  set rawname = model_op_c{$c}.raw
+  write $rawname v(outp) v(outn) i(vdd) v(ibias)
+  ac dec 20 1e3 2e9
+  set rawname = model_ac_c{$c}.raw
+  write $rawname v(outp) v(outn) v(sp) v(sn)
+end
+alterparam code = 12
+reset
+noise v(outp, outn) Vsp dec 10 1e5 1e9
+setplot previous
+write model_noise.raw onoise_spectrum
+alterparam code = 0
+reset
+ac lin 1 20e6 20e6
+let g20 = mag(v(outp) - v(outn)) / mag(v(sp) - v(sn))
+let vidnew = 0.15 / g20
+alterparam vid = $&vidnew
+reset
+save v(outp) v(outn) v(inp) v(inn)
+tran 0.1n 0.55u 0 0.1n
+write model_tone_c0.raw v(outp) v(outn) v(inp) v(inn)
+echo "model bench: model runs done"
+.endc
+.end

@@ -1,0 +1,80 @@
+* model bench, transistor runs: the block simulations that tools/model_fit.py fits the model to.
+* A template: tools/model_bench.py fills in @HEADER@ (the corner's models and .param vdd),
+* @NETLIST@ (the six blocks, the core as its extraction) and @ROOT@ (the project), and runs it in
+* the bench's folder. Every result is written as a raw file there:
+*   op_c<n>.raw    operating point per code: outputs, supply current, ibias and vgate levels
+*   ac_c<n>.raw    .ac per code, 1 kHz to 2 GHz (at code 12 also the follower's X and gate nodes)
+*   zout_c<n>.raw  .ac at codes 0 and 12 with the source quiet and a differential current into
+*                  the outputs: the output resistance and how it moves with the steered units
+*   rl.raw         .ac of a second agrella_load alone, its sources off (vbp, vcmfb, gl at vdd):
+*                  the load resistor RL between lp and ln
+*   noise.raw      .noise at code 12, output noise from 100 kHz to 1 GHz
+*   tone_c0.raw    code 0, a 20 MHz tone sized for 300 mVppd out (as benches/sfdr.sp), 0.55 us
+.include @HEADER@
+.include @NETLIST@
+.param code=12 sac=0.5 zac=0 vid=0
+.include @ROOT@/benches/fixture.spice
+.include @ROOT@/benches/pins_code.spice
+.include @ROOT@/netlist/agrella.spice
+Vsp sp cm dc 0 ac {sac} sin(0 {vid/2} 20e6)
+Vsn sn cm dc 0 ac {sac} 180 sin(0 {-vid/2} 20e6)
+* The output impedance probe: a differential current zac into outp and out of outn (0 but in zout).
+Izp 0 outp dc 0 ac {zac}
+Izn 0 outn dc 0 ac {zac} 180
+* The load resistor alone: a second agrella_load with its PMOS sources and switches off.
+Xrl vdd 0 lp ln vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd agrella_load
+Vlp lp 0 dc 0.9 ac 0.5
+Vln ln 0 dc 0.9 ac 0.5 180
+.control
+set wr_singlescale
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12
+  alterparam code = $c
+  reset
+  op
+  set rawname = op_c{$c}.raw
+  write $rawname v(outp) v(outn) i(vdd) v(ibias) v(xdut.vgate)
+  ac dec 20 1e3 2e9
+  set rawname = ac_c{$c}.raw
+  if $c = 12
+    write $rawname v(outp) v(outn) v(sp) v(sn) v(inp) v(inn) v(xdut.gp) v(xdut.gn) v(xdut.xcore.xp) v(xdut.xcore.xn)
+    write rl.raw v(lp) v(ln) i(vlp)
+  else
+    write $rawname v(outp) v(outn) v(sp) v(sn)
+  end
+end
+alterparam sac = 0
+alterparam zac = 0.5
+foreach c 0 12
+  alterparam code = $c
+  reset
+  ac dec 20 1e5 2e9
+  set rawname = zout_c{$c}.raw
+  write $rawname v(outp) v(outn)
+end
+* .noise at code 12 (the default sparse solver: KLU breaks .noise); the spectrum is the plot before
+* the integrated one
+alterparam sac = 0.5
+alterparam zac = 0
+alterparam code = 12
+reset
+noise v(outp, outn) Vsp dec 10 1e5 1e9
+setplot previous
+write noise.raw onoise_spectrum
+* the tone: gain at 20 MHz at code 0, then 150 mV differential peak at the output
+alterparam code = 0
+reset
+ac lin 1 20e6 20e6
+let g20 = mag(v(outp) - v(outn)) / mag(v(sp) - v(sn))
+let vidnew = 0.15 / g20
+alterparam vid = $&vidnew
+reset
+save v(outp) v(outn) v(inp) v(inn) v(xdut.gp) v(xdut.gn) v(xdut.vgate)
+tran 0.1n 0.55u 0 0.1n
+let gc_t0 = 0.15u
+let gc_t1 = 0.2u
+set gc_tag = c0
+.include @ROOT@/benches/gate_check.ctl
+write tone_c0.raw v(outp) v(outn) v(inp) v(inn)
+echo "model bench: transistor runs done"
+.endc
+.end

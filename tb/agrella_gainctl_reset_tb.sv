@@ -1,0 +1,68 @@
+// agrella_gainctl_reset_tb: reset test of the gain logic (Icarus, iverilog -g2012).
+//
+// Power-up as the amplifier sees it: rst_n and code are unknown (X) at time 0, the clock runs.
+// rst_n falls at 0.7 ns, before the first rising edge (2 ns). The bench counts every bit of g
+// that is X or Z
+//   - at 1.0 ns, before any clock edge (the clear must be asynchronous);
+//   - after each of 4 rising edges under reset, with code still X;
+//   - after each of 4 rising edges once rst_n is released with a known code.
+// It prints "unknowns = N" (12 x 9 = 108 bits looked at; any unknown bit fails the row), and
+// a short run (fewer samples than planned) counts all its missing bits as unknown.
+
+`timescale 1ns / 1ps
+
+module agrella_gainctl_reset_tb;
+
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic [3:0]  code;
+    logic [11:0] g;
+
+    always #2 clk = ~clk;   // 250 MHz
+
+    agrella_gainctl dut (.clk(clk), .rst_n(rst_n), .code(code), .g(g));
+
+    int unknowns = 0;
+    int samples  = 0;
+
+    task automatic sample(input string what);
+        int n = 0;
+        for (int j = 0; j < 12; j++)
+            if (g[j] !== 1'b0 && g[j] !== 1'b1) n++;
+        samples++;
+        unknowns += n;
+        if (n > 0)
+            $display("logic_reset_tb: %0d unknown bits at %0t ps (%s): g %b", n, $time, what, g);
+    endtask
+
+    initial begin
+        rst_n = 1'bx;
+        code  = 4'bx;
+        #0.7 rst_n = 1'b0;
+        #0.3 sample("reset asserted, no clock edge yet");
+        repeat (4) begin
+            @(posedge clk);
+            #0.5 sample("under reset, code unknown");
+        end
+        @(negedge clk);
+        code = 4'd5;
+        #0.5 rst_n = 1'b1;
+        repeat (4) begin
+            @(posedge clk);
+            #0.5 sample("after release, code 5");
+        end
+        if (samples != 9) begin
+            $display("logic_reset_tb: %0d samples taken, 9 planned", samples);
+            unknowns += 12 * (9 - samples);
+        end
+        $display("unknowns = %0d", unknowns);
+        $finish;
+    end
+
+    initial begin
+        #1us;
+        $display("logic_reset_tb: watchdog, the test did not finish");
+        $fatal(1);
+    end
+
+endmodule
