@@ -773,7 +773,7 @@ class Sheet:
             ax.semilogx(f, g, color="C3", ls=styles[k % len(styles)], lw=1, label=f"code 12, {c}")
         ax.set_xlabel("frequency (Hz)")
         ax.set_ylabel("differential gain (dB)")
-        ax.set_title("Gain against frequency: every code at tt"
+        ax.set_title("Gain: every code at tt"
                      + (", code 12 at the other corners" if others else ""))
         ax.set_xlim(1e5, 2e9)
         ax.set_ylim(-20, 14)

@@ -26,8 +26,10 @@ def render(table_text: str, commit: str, date: str) -> str:
             "mismatch samples that each row names; signoff's status column says \"on the "
             "schematic\" for every row of this configuration of kind models, whose netlists are "
             "listed here. \"Where\" is the corner (or sample) of the worst figure; "
-            "\"Least\" and \"Greatest\" span the corners. Rows of parts not built yet read "
-            "\"not measured\" and stand in `signoff/pending`.")
+            "\"Least\" and \"Greatest\" span the corners. The model rows (model_gain: the "
+            "Verilog-A model against those transistors; im3: on the model) are fitted at tt from "
+            "the same netlists; the logic and flow rows come from Icarus and the OpenROAD flow. "
+            "Rows of parts not built yet read \"not measured\" and stand in `signoff/pending`.")
     note = "(This section is written by tools/readme_results.py from the run's table.)"
     return "\n".join([START, head, "", *rows, "", note, END])
 

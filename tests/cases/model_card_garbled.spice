@@ -1,3 +1,3 @@
 * model_card_garbled: a model card cut off after its header (test input of tests/test_model_fit.py,
-* written by hand for the test: the card line is misspelt and no parameter follows)
+* written for the test: the card line is misspelt and no parameter follows)
 .modle agrella_fit agrella_va (

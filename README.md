@@ -31,7 +31,7 @@ w(0) = 0.2512; segment k carries 10^(-(k-1)/20) - 10^(-k/20) of the output curre
 ## Results
 
 <!-- results start -->
-Figures from `signoff run signoff/agrella.toml` on commit 852299f (2026-12-23), run whole in a fresh clone by `.ci/run`; the drawn core (agrella_core) simulated as its extraction (C only, from layout/agrella_core.tcl), the other five blocks as their schematics (xschem netlists with estimated wire loads), at the corners and mismatch samples that each row names; signoff's status column says "on the schematic" for every row of this configuration of kind models, whose netlists are listed here. "Where" is the corner (or sample) of the worst figure; "Least" and "Greatest" span the corners. Rows of parts not built yet read "not measured" and stand in `signoff/pending`.
+Figures from `signoff run signoff/agrella.toml` on commit 4d3ea7b (2026-12-23), run whole in a fresh clone by `.ci/run`; the drawn core (agrella_core) simulated as its extraction (C only, from layout/agrella_core.tcl), the other five blocks as their schematics (xschem netlists with estimated wire loads), at the corners and mismatch samples that each row names; signoff's status column says "on the schematic" for every row of this configuration of kind models, whose netlists are listed here. "Where" is the corner (or sample) of the worst figure; "Least" and "Greatest" span the corners. The model rows (model_gain: the Verilog-A model against those transistors; im3: on the model) are fitted at tt from the same netlists; the logic and flow rows come from Icarus and the OpenROAD flow. Rows of parts not built yet read "not measured" and stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Figures from `signoff run signoff/agrella.toml` on commit 852299f (2026-12-23), 
 | Largest step over all codes, every mismatch sample | at most 1.3 | 1.0545 | dB | tt sample 1 | 1.037 | 1.0545 | met on the schematic |
 | -3 dB bandwidth at maximum gain, every corner | at least 100 | 134.19 | MHz | ss_hot | 134.19 | 211.26 | met on the schematic |
 | SFDR, 20 MHz tone, 300 mVppd out, top, middle and bottom codes, every corner | at least 42 | 43.214 | dBc | ss_cold | 43.214 | 52.193 | met on the schematic |
-| SFDR, 20 MHz tone, 300 mVppd out, every code, typical | at least 42 |  | dBc |  |  |  | not measured |
+| SFDR, 20 MHz tone, 300 mVppd out, every code, typical | at least 42 | 47.651 | dBc | tt | 47.651 | 47.651 | met on the schematic |
 | Stretch: SFDR at the lowest code | at least 48 | 43.214 | dBc | ss_cold | 43.214 | 52.193 | missed on the schematic (stretch) |
 | Input-referred noise at 10 MHz, maximum gain, ss and 85 C | at most 20 | 17.659 | nV/rtHz | ss_hot | 17.659 | 17.659 | met on the schematic |
 | Phase margin of the common-mode loop, least over all codes | at least 50 | 66.059 | deg | ff_hot | 66.059 | 79.691 | met on the schematic |
@@ -54,26 +54,32 @@ Figures from `signoff run signoff/agrella.toml` on commit 852299f (2026-12-23), 
 | Whole circuit in transient, 20 MHz tone at maximum gain, every corner | at least 8.5, at most 11.5 | 9.4028 | dB | ss_hot | 9.4028 | 9.9398 | met on the schematic |
 | Whole circuit in transient, gain stepped through all 13 codes by its pins, worst step error | at most 0.3 | 0.1238 | dB | tt | 0.1238 | 0.1238 | met on the schematic |
 | Gain at maximum code after the supply ramps from 0 V, every corner | at least 8.5, at most 11.5 | 9.3991 | dB | ss_hot | 9.3991 | 9.9366 | met on the schematic |
-| Verilog-A model against transistors, worst gain error over all codes | at most 0.3 |  | dB |  |  |  | not measured |
-| Stretch: IM3, tones at 19 and 21 MHz, 150 mVppd each at the output (model), worst code | at most -50 |  | dBc |  |  |  | not measured (stretch) |
-| Self-checking bench of the gain logic against its reference model: failures | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: output bits unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Gain logic through the stock OpenROAD flow: violations after routing | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Verilog-A model against transistors, worst gain error over all codes | at most 0.3 | 0.0001 | dB | tt | 0.0001 | 0.0001 | met on the schematic |
+| Stretch: IM3, tones at 19 and 21 MHz, 150 mVppd each at the output (model), worst code | at most -50 | -49.73 | dBc | tt | -49.73 | -49.73 | missed on the schematic (stretch) |
+| Self-checking bench of the gain logic against its reference model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus: output bits unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Gain logic through the stock OpenROAD flow: violations after routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 0.2376 | ns | tt | 0.2376 | 0.2376 | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1933 | ns | tt | 0.1933 | 0.1933 | met |
 
 (This section is written by tools/readme_results.py from the run's table.)
 <!-- results end -->
 
-That run's verdict was SIGNOFF FAIL, for one item only: the sfdr_codes row (every code at tt)
-gave no value, because its ngspice run (13 tones on the extracted core) passed signoff's default
-limit of 30 minutes. Commit d84dbc1 gives the three long benches 60 minutes; the row's figure from
-its own run is in `docs/crossings.md` (section "sfdr_codes"). Every other row above is met or is
-a part not built yet, and the planted circuit fault was caught (faults 1 of 1).
+That run's verdict: **SIGNOFF PASS** (spec 23 of 23 items in 2,308 s; the stretch rows sfdr_low
+and im3 printed as missed, gating nothing). The three planted faults were caught (faults 3 of 3):
+the load's RL string on one output by gain_max (15.6 dB at ff_cold), the thermometer shifted by
+one in the gain logic by logic_bench (6,144 failures), a digit dropped from the core's unit counts
+in the layout script by model_gain (1.055 dB). Beside the rows, the same run printed: the model
+against the transistors at tt, bandwidth 158.0 / 157.3 MHz, noise 15.17 / 15.17 nV/rtHz, HD3 at
+code 0 -47.8 / -47.7 dBc; IM3 at code 6 on the model -61.2 dBc against -63.4 dBc from one
+transistor two-tone; the codes bench with the pins driven by the gain logic (d_cosim): step error
+0.124 dB, output common-mode excursion after a step 102.7 mV. CI took 2,786 s (46 minutes) on 8
+cores for `make check` (aim: 30 minutes; the every-code SFDR bench alone runs ~33 minutes).
 
 The drawn core's own configuration, `signoff run signoff/agrella_core.toml`, in the same CI run of
-commit 852299f: SIGNOFF PASS (DRC in both decks, LVS, C extraction, the planted layout fault
-caught by LVS). Area 48,335 um2 (189.95 x 254.46 um), wiring capacitance 4,986 fF in all.
+commit 4d3ea7b: SIGNOFF PASS (DRC in both decks, LVS, C extraction, the planted layout fault
+caught by LVS). Area 48,335 um2 (189.95 x 254.46 um) and wiring capacitance 4,986 fF in all, from
+`make pex` on commit 852299f (the layout script has not changed since).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -90,6 +96,12 @@ caught by LVS). Area 48,335 um2 (189.95 x 254.46 um), wiring capacitance 4,986 f
 | ibias | in | 20 uA sunk into the block from a reference |
 | g0 .. g11 | in | thermometer gain pins: code n raises g0 .. g(n-1), gain = -2 + n dB; g(j) high routes segment 12-j to the load |
 
+The gain logic `agrella_gainctl` (`rtl/agrella_gainctl.sv`) drives the pins: `clk` (up to
+250 MHz), `rst_n` (active low, asynchronous assert: all pins low, code 0, the lowest gain),
+`code[3:0]` in, `g[11:0]` out from flip-flops; codes 13 to 15 give 12. The datasheet
+(`docs/datasheet.md`, `make datasheet`) has the pins, the operating conditions, every row with
+its worst figure and the main curves.
+
 ## Use on a fresh machine
 
     make typ      # the amplifier at typical: every bench at tt through signoff sim, prints the table
@@ -99,11 +111,48 @@ caught by LVS). Area 48,335 um2 (189.95 x 254.46 um), wiring capacitance 4,986 f
 Other targets: `make netlist` (xschem -> build/netlist), `make layout` (the drawn core:
 build/layout/agrella_core.gds and docs/layout.png), `make pex` (its extraction, area and wiring
 capacitance), `make corners` (every bench at every corner), `make mc` (ac over 30 seeded mismatch
-samples), `make mc-stab` (stab over 30 samples); outside the sign-off (design/agrella_design.toml):
-`make crossings` (the shortest benches at the four crossings), `make windows` (every device's
-saturation margin over the signal, on the schematic) and `make cmstep` (the output common mode
-after gain changes). The targets model, imd and datasheet come with their parts (see
-`signoff/pending`).
+samples), `make mc-stab` (stab over 30 samples), `make model` (the Verilog-A model compiled by
+OpenVAF: build/model/agrella.osdi), `make imd` (the model fitted at tt, then its long two-tone and
+every-code spectra: `docs/imd.md`), `make logic` (the gain logic compiled for ngspice's d_cosim),
+`make flow` (the gain logic through the stock OpenROAD flow, sky130hd, to a routed block),
+`make datasheet` (after `make check`: `docs/datasheet.md` and `docs/plots/` from the last sign-off
+runs); outside the sign-off (design/agrella_design.toml): `make crossings` (the shortest benches at
+the four crossings), `make windows` (every device's saturation margin over the signal, on the
+schematic) and `make cmstep` (the output common mode after gain changes).
+
+## The model
+
+`model/agrella.va` (module `agrella_va`, OpenVAF, continuous time) has the top level's pins
+(`vdd vss inp inn outp outn ibias g0..g11`) and reads like the architecture's equations: the
+input coupling, the follower's RS current with its loss and a tanh compression, the follower
+loop's pole pair, the mirror ratio, the segment weights from the pins (the design's unit counts,
+fixed, never fitted), RL with the array's output conductance, the output pole, the output common
+mode, input-referred white and flicker noise, the supply current. `model/agrella_model.spice` wraps
+it as `.subckt agrella`, so the benches' fixture drops it in place of the transistors:
+
+    .control
+    pre_osdi build/model/agrella.osdi
+    .endc
+    .include agrella_fit.spice            (a card fitted at the corner, written by the model bench)
+    .include model/agrella_model.spice
+
+The model bench (`tools/model_bench.py`, run by signoff at the row's corner) runs the six blocks
+(the core as its extraction), fits the card (`tools/model_fit.py`), runs the model and prints its
+worst gain error over the 13 codes, with bandwidth, noise, HD3 and supply side by side; the imd
+bench fits afresh and runs the two tones on the model (with one transistor two-tone at code 6 at
+tt beside it).
+
+## The gain logic and its flow
+
+`tb/agrella_gainctl_tb.sv` checks every output against a reference model over all 16 codes, a
+seeded random sequence and resets in mid-run (`failures = N`); `tb/agrella_gainctl_reset_tb.sv`
+counts unknown output bits after reset (`unknowns = N`); both run in Icarus from the logic bench
+(`tools/logic_bench.sh`). `flow/run.sh` takes the logic through the stock OpenROAD-flow-scripts
+(sky130hd, CORNERS = slow fast with the kit's ss -40 C 1.60 V and ff -40 C 1.95 V Liberty, 5 %
+derate in `flow/constraint.sdc`, hold margin 100 ps), then times the routed block with OpenSTA at
+each corner alone; `flow/flow_report.py` reads the violations and both slacks from the flow's
+reports. The codes bench runs the whole circuit with the pins driven by this logic (d_cosim with
+Icarus, build/logic by `make logic`) through 1 kohm with 200 ps edges.
 
 ## Layout of the core
 
@@ -127,8 +176,12 @@ above.
   means that every item that failed stands in `signoff/pending`, with its reason.
 - ngspice 45, xschem (with the kit's xschemrc), Magic and Netgen (through signoff), KLayout's Python
   module in `$PYTHON_EXE` (the layout's PNG and area), the SKY130 kit under `PDK_ROOT` (sky130A), GNU make.
-- Python 3 with numpy, scipy and pytest (`requirements.txt`); `tools/spectrum.py` (SFDR, gain
-  and steps from ngspice raw files) and `tools/noise_report.py` (largest noise contributors).
+- OpenVAF (the model), Icarus Verilog (the logic's benches and d_cosim), Yosys, OpenROAD and
+  OpenSTA with the stock OpenROAD-flow-scripts under `FLOW_HOME` (the logic's flow).
+- Python 3 with numpy, scipy, matplotlib and pytest (`requirements.txt`); `tools/spectrum.py`
+  (SFDR, IM3, gain and steps from ngspice raw files), `tools/noise_report.py` (largest noise
+  contributors), `tools/model_fit.py` and `tools/model_bench.py` (the model's fit and bench),
+  `tools/imd.py` (the imd bench and make imd), `tools/datasheet.py` (the datasheet).
 - `.ci/run` installs what it can and checks for the rest, then runs `make check`.
 
 ## Layout of the repository
@@ -137,7 +190,11 @@ above.
 - `netlist/agrella.spice`: the hand-written top level (instances of the six blocks).
 - `benches/`: plain ngspice decks, one per bench, and the application fixture they share.
 - `layout/`: the drawn core's Magic script.
+- `model/`: the Verilog-A model and its subcircuit wrapper; `benches/model/` the decks its benches fill in.
+- `rtl/`, `tb/`, `flow/`: the gain logic, its Icarus benches, its OpenROAD flow script and constraints.
 - `signoff/`: the two configurations, the locked limits (copies) and the pending list.
 - `design/`: the configuration of the design runs outside the sign-off (crossings, windows, cmstep).
 - `tools/`, `tests/`: measurement code and its tests; planted faults in `tests/faults/`.
-- `docs/`: blocks and ports as built, the review table, design failures, the crossings' table, the layout's PNG.
+- `docs/`: the datasheet and its plots (generated by `make datasheet`), the model's IMD table
+  (generated by `make imd`), blocks and ports as built, the review table, design failures, the
+  crossings' table, the layout's PNG.

@@ -188,3 +188,48 @@ corner, netlist). All runs below are `signoff sim` runs on the schematic netlist
 Decks run by hand without ngspice's "ngbehavior=hsa" (set by signoff's .spiceinit) bin the
 multi-finger L=0.15 switches differently and stop with "u0 ... is not positive" at -40 C. Runs
 made through signoff, and by hand with the same .spiceinit, bin them correctly.
+
+## F20. The model's bandwidth with three real poles
+- Seen: model bench at tt (extracted core, working tree of issue 7): the first model, with the
+  output pole and two real poles for the follower loop, gave 166.9 MHz against the transistors'
+  157.3 MHz, and gain errors up to 1 dB near 1 GHz.
+- Cause: the follower loop's closed-loop response is a complex pole pair (Q ~0.59), which no pair
+  of real poles follows.
+- Fix: the model carries the pair as its natural frequency fy and quality factor qy beside the
+  output pole (model/agrella.va); the same bench then read 158.0 against 157.3 MHz at tt and
+  135.1 against 134.0 MHz at ss_hot.
+
+## F21. The design's unit counts alone missed the low codes' gain
+- Seen: model bench at tt (extracted core): with the weights from the unit counts and one fixed
+  output resistance, the model stood 0.19 dB off the transistors at code 0 and 0.13 dB at code 6.
+- Cause: a dumped segment's partner in the load is off, so the output conductance besides RL moves
+  with the code (2313 ohm in parallel at code 0 against 2262 ohm at code 12).
+- Fix: the output conductance go0 + gow w(code), taken from the output impedance at codes 0 and 12
+  with the input quiet (so that it cannot absorb a code-dependent error of the gain itself); the
+  worst error is then 0.0001 dB at tt and 0.0011 dB at ss_hot, and a core drawn with one
+  segment's count wrong (tests/faults/core_segment_digit_dropped.patch) reads 1.055 dB.
+
+## F22. The flow's slow corner taken as the hot one
+- Seen: flow bench (flow/run.sh), first version with SLOW_LIB_FILES = the kit's ss 100 C 1.60 V
+  view: OpenSTA on the same routed block gave 0.33 ns of setup slack with the ss -40 C 1.60 V view
+  against 0.72 ns with the hot one.
+- Cause: at 1.60 V the kit's cold slow view is the slower (temperature inversion); hot was assumed
+  to be slow.
+- Fix: SLOW_LIB_FILES = ss -40 C 1.60 V (flow/config.mk); the flow repairs there, setup slack
+  0.238 ns at slow, hold slack 0.193 ns at fast.
+
+## F23. The logic bench's first version counted its own slip
+- Seen: the self-checking bench reported 1 failure on the RTL as written.
+- Cause: a bench fault: after its opening reset it released rst_n and waited a whole cycle before
+  its walk; the flip-flops loaded the held code on that edge and the bench never updated its
+  expected value.
+- Fix: every reset in the bench goes through one task that checks the first edge after release;
+  the bench then reads 0 failures on the RTL, and 6144 with the planted thermometer slip.
+
+## Note: ngspice habits met in the model's decks
+- `setplot noise1` names a plot by a number shared by all analyses of the run: the model decks use
+  `setplot previous`, and benches/noise.sp names its sweep's plot (noise2) after reading the list.
+- A `let` vector stays with its plot and is gone after the next analysis: values carried across
+  analyses are copied into `set` variables first.
+- `ngspice -b` ends with status 0 after errors inside `.control`: the model and imd benches read
+  the log for errors and missing vectors and fail on them.

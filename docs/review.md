@@ -16,8 +16,8 @@ latest whole run are in the README's results table.
 | R7 noise sum | noise.vn_in_nv at ss_hot, five largest contributors printed | noise bench with tools/noise_report.py: vn_top1..5_nv, vn_rs_nv (the poly resistors do make noise) | met on the schematic at ss_hot (17.1 nV/rtHz); above the 15 nV/rtHz design target |
 | R8 amplifier ranges at ss_cold | each amplifier's output margin to its rails, vdd - vgate, every corner | stab bench margin_cmfb_mv, margin_servo_mv, vdd_minus_vgate_mv; lvt pair in the CMFB, two-stage replica servo | printed at every corner (signoff run) |
 | R9 SFDR tone sized from nominal gain | vout_mvppd within 300 +/- 10 mVppd at every code run | sfdr and sfdr_codes benches size the tone from an .ac run of the code; tools/spectrum.py prints vout_mvppd_code_N | printed; see the run logs |
-| lesser: CI time | CI within 30 minutes | .ci/run prints its time | missed: ~51 minutes on 8 cores for commit 852299f with the core extracted (12 minutes on the schematic before); the every-code SFDR bench alone runs ~33 minutes (failures F19). Open |
-| lesser: output CM follows input CM; 0.85 and 0.95 V input CM at ss_cold outside CI | datasheet statement; a run outside CI | README pins table states it; one ngspice run outside CI at ss_cold, code 12, schematic netlists of commit b710bee with the fixture's input CM set to 0.85, 0.9 and 0.95 V (op and .ac): output CM 0.847, 0.896, 0.944 V; gain 9.89, 9.84, 9.77 dB | done once, outside CI (the deck is not kept); the datasheet is not built yet |
+| lesser: CI time | CI within 30 minutes | .ci/run prints its time | missed: 2,786 s (46 minutes) on 8 cores for commit 4d3ea7b (both configurations, the model, imd, logic and flow benches, three faults); ~51 minutes for 852299f; 12 minutes on the schematic before the core was extracted; the every-code SFDR bench alone runs ~33 minutes (failures F19). Open |
+| lesser: output CM follows input CM; 0.85 and 0.95 V input CM at ss_cold outside CI | datasheet statement; a run outside CI | the datasheet's pins table (`docs/datasheet.md`, tools/datasheet.py) and the README's state it; one ngspice run outside CI at ss_cold, code 12, schematic netlists of commit b710bee with the fixture's input CM set to 0.85, 0.9 and 0.95 V (op and .ac): output CM 0.847, 0.896, 0.944 V; gain 9.89, 9.84, 9.77 dB | done: stated in the datasheet (from the sign-off run of 4d3ea7b); the run outside CI once (the deck is not kept) |
 | lesser: follower halves couple through RS: break differentially | stab breaks the follower loop differentially | stab bench pm_fvf_dm_deg | done |
 | lesser: complementary switch edges overlap | checked in the codes bench | codes bench node_a_glitch_mv (the smallest segment's node A while the pins move); drivers with strong pull-up, weak pull-down, so both driver outputs rise fast and fall slowly | answered in R15 below: the overlap holds on the turn-off edge; on the turn-on edge both switches are off for ~160 ps (node A glitch), recovered within the step |
 | case 1 of the second review: the follower's common-mode loop is less stable than its differential loop (k = 1 + 2/(gm1 RS)) | the follower loop measured both ways, the lesser margin reported, 60 deg target on both | stab bench: the break at the followers' drains driven differentially (pm_fvf_dm_deg) and in phase (pm_fvf_cm_deg); pm_fvf_deg is the lesser | both above 60 deg at every corner run (tt: 85.7 deg differential, 81.2 deg common mode) |
@@ -29,3 +29,10 @@ latest whole run are in the README's results table.
 | R15 lesser: divider current, vcasn decoupling, node-A glitch, idle current | each mended or answered | replica MDC returns the divider's current (M2R 6.01 against 5.93 uA a unit); CV 3.2 pF on vcasn; idle bench idd_min_ma | mended: density and decoupling. Answered, node A: the gate waveforms (cmstep deck at tt, schematic, 20 ps steps) show gb0 falling through ~1.2 V (MSD off) at 300.27 ns while gi0 passes ~1.2 V (MSO on) only at 300.43 ns: ~160 ps with both switches off on the turn-on edge, in which the segment's M3 units pull node A from 0.62 to 0.16 V; the weak pull-downs give overlap on the turn-off edge only. It recovers within the step (step error met). Answered, idle current: the supply moves with the code by the CMFB trim's share (idd_min_ma at code 0, idd_ma at code 12), which the operating point at code 0 read as less |
 | crossings (the specification's rule before the corners count as closed) | each block's shortest bench at the four crossings; a miss mended and kept as a corner, or listed | `make crossings` (design/agrella_design.toml) | done: docs/crossings.md; SFDR at ss_lowrc was 41.2 dBc before the reference moved to y2r (failures F16), 43.4 dBc after; no row missed, no corner added |
 | mismatch of the stab bench (the issue's part 4) | pm_cm and vocm over 30 samples, recorded | `make mc-stab` (docs/crossings.md) | margins held (pm_cm >= 67.0 deg); vocm_err up to 79.7 mV in 2 of 30 samples (sigma 21.0 mV): the CMFB's offset through its low Gm (failures F18). Open |
+| issue 7: the model within 0.3 dB of the transistors at every code at tt | model.gain_err_db (row model_gain), with bandwidth, noise, HD3 and supply side by side | model bench (tools/model_bench.py, tools/model_fit.py with tests/test_model_fit.py): the six blocks, the core extracted, fitted afresh each run; the segment weights are the design's unit counts, never fitted | met: 0.0001 dB at tt (sign-off run of 4d3ea7b); bandwidth 158.0 / 157.3 MHz, noise 15.17 / 15.17 nV/rtHz, HD3 -47.8 / -47.7 dBc (model / transistors); ss_hot in one signoff sim run before the commit: 0.0011 dB, 135.1 / 134.0 MHz. Failures F20, F21 |
+| issue 7: a circuit fault that moves a model figure | a planted slip turns model_gain from met to failed | [[fault]] tests/faults/core_segment_digit_dropped.patch (the layout script's unit count of the largest segment typed 1 for 11; build make layout) | caught: 1.055 dB at tt (sign-off run of 4d3ea7b) |
+| issue 7: IM3 on the model, compared with the transistors | imd.im3_dbc every code (stretch row im3); one transistor two-tone at code 6 beside it; make imd's long records | imd bench (tools/imd.py bench), `make imd` (docs/imd.md) | printed: -49.73 dBc at code 0 against -50 (stretch, missed; signoff/pending); code 6: -61.2 dBc model against -63.4 dBc transistors (sign-off run of 4d3ea7b). The model carries one odd-order term fitted at code 0, so it reads 2.1 dB pessimistic at code 6 and has no even-order products |
+| issue 7: the gain logic, its bench, reset test and flow | logic.failures, logic.unknowns; flow.route_violations, setup and hold slack at slow and fast with 5 % derate; a logic fault caught | logic bench (tools/logic_bench.sh, tb/), flow bench (flow/run.sh, flow/flow_report.py with tests/test_flow_report.py); [[fault]] tests/faults/gainctl_thermometer_shifted.patch | met: 0 failures, 0 unknowns, 0 violations, setup 0.238 ns (slow), hold 0.193 ns (fast); the fault caught with 6,144 failures (sign-off run of 4d3ea7b). Failures F22, F23 |
+| issue 7: the whole circuit run with the logic that acts in it | the codes bench with the pins driven by the gain logic (d_cosim, Icarus), 1 kohm and 200 ps edges | benches/codes.sp | met: step error 0.124 dB at tt (row function_codes); CM excursion after a step 102.7 mV, node-A glitch 457 mV (sign-off run of 4d3ea7b; 1-3 ns later pin edges than the PWL drive, not compared on the extracted core) |
+| issue 7: the datasheet | every row with its limit, worst figure and corner; the main curves; each figure names its run | `make datasheet` (tools/datasheet.py, tests/test_datasheet.py) | done: docs/datasheet.md and docs/plots/ from the sign-off runs of 4d3ea7b (the generator's plot title shortened after that run) |
+
