@@ -497,6 +497,14 @@ class Sheet:
         self.gaps.append(text)
         print(f"datasheet: missing: {text}", file=sys.stderr)
 
+    def figures_at(self, folder, what):
+        """The figures of one run folder, or None with a gap recorded (what: the words for it)."""
+        try:
+            return read_figures(folder)
+        except MissingInput as exc:
+            self.gap(f"{what}: {exc}")
+            return None
+
     def run_for(self, bench, rel) -> Run:
         """The first run, the main one and then those given by --from BENCH=DIR, whose folder
         spec/BENCH/REL exists; the main run when none has it (its path is then the one reported
@@ -634,10 +642,8 @@ class Sheet:
         run = self.run_for("ac", "tt/run.log")
         out = {}
         for c in self.corners:
-            try:
-                figs = read_figures(run.bench("ac", c))
-            except MissingInput as exc:
-                self.gap(f"ac bench at {c}: {exc}")
+            figs = self.figures_at(run.bench("ac", c), f"ac bench at {c}")
+            if figs is None:
                 continue
             where = run.bench("ac", c)
             steps = np.array([need(figs, f"step_{k}", where) for k in range(NCODES - 1)])
@@ -798,9 +804,9 @@ class Sheet:
         samples = []
         base = run.path / "spec" / "ac"
         for d in sorted(base.glob("tt_sample_*")) if base.is_dir() else []:
-            try:
-                figs = read_figures(d)
-            except MissingInput:
+            # a sample whose run left no figures is named under Gaps, not dropped unsaid
+            figs = self.figures_at(d, f"ac bench, mismatch sample {d.name}")
+            if figs is None:
                 continue
             samples.append(np.array([need(figs, f"step_{k}", d) for k in range(NCODES - 1)]))
         plt, fig, ax = _figure()
@@ -849,10 +855,8 @@ class Sheet:
             self.gap(f"SFDR per code at tt (bench sfdr_codes): {exc}")
         cor = {}
         for c in self.corners:
-            try:
-                figs = read_figures(r_cor.bench("sfdr", c))
-            except MissingInput as exc:
-                self.gap(f"SFDR at {c} (bench sfdr): {exc}")
+            figs = self.figures_at(r_cor.bench("sfdr", c), f"SFDR at {c} (bench sfdr)")
+            if figs is None:
                 continue
             got = {n: figs[f"sfdr_dbc_code_{n}"] for n in (0, 6, 12) if f"sfdr_dbc_code_{n}" in figs}
             if len(got) < 3:
