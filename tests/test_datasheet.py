@@ -1,6 +1,7 @@
 """Tests of tools/datasheet.py: its readers on the small inputs in tests/cases/datasheet_*, and
 the whole generator on a synthetic run folder built in pytest's tmp_path (raw files written there
 by tests/rawwriter.py)."""
+import json
 import shutil
 import subprocess
 import sys
@@ -272,3 +273,23 @@ def test_run_commit_from_its_clone_and_not_from_a_newer_head(tmp_path):
     os.utime(run / "spec" / "values.csv", (old, old))
     r = ds.open_run(run)
     assert r.commit.startswith("unknown (the run predates") and head in r.commit
+
+
+def test_core_checks_with_no_item_show_their_notes(tmp_path):
+    run = _run_folder(tmp_path)
+    core = tmp_path / "core"
+    core.mkdir()
+    (core / "report.json").write_text(json.dumps({
+        "verdict": "PASS", "figures": {},
+        "checks": {"lock": {"status": "n/a", "items": [], "notes": ["nothing to compare"]},
+                   "drc": {"status": "pass", "items": [{"name": "agrella_core",
+                                                          "text": "no violation"}],
+                           "notes": ["not shown"]}}}))
+    out = tmp_path / "docs" / "datasheet.md"
+    r = subprocess.run([sys.executable, str(TOOL), str(run), str(core), "--out", str(out),
+                        "--plots", str(tmp_path / "docs" / "plots")],
+                       capture_output=True, text=True, cwd=tmp_path)
+    assert r.returncode == 0, r.stderr
+    md = out.read_text()
+    assert "| lock | n/a | nothing to compare |" in md
+    assert "| drc | pass | agrella_core: no violation |" in md and "not shown" not in md

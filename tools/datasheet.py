@@ -708,8 +708,10 @@ class Sheet:
                f"Every row of the specification with its limit, the worst figure over the corners "
                f"(and mismatch samples) that it names, and where that figure is; from `spec/values.csv` "
                f"of the sign-off run ({run.label()}). The status is signoff's (`spec/table.md`); it "
-               "says \"on the schematic\" for every row of a configuration of kind models, whose "
-               "netlists are those in the column 'view'. "
+               "says \"on the schematic\" for each row simulated in ngspice in a configuration of "
+               "kind models (the transistor rows and the model's), whose netlists are those in the "
+               "column 'view', and a plain \"met\" for the logic and flow rows, which simulate no "
+               "netlist. "
                f"Rows on transistors simulate {run.view()}; rows of the model and of the gain "
                "logic say theirs. 'Values' counts the corners and samples in values.csv.", "",
                "| row | about | limit | worst | unit | where | values | status | view |",
@@ -991,6 +993,8 @@ class Sheet:
                "| check | status | result |", "|---|---|---|")
         for name, chk in (r.report.get("checks") or {}).items():
             items = "; ".join(f"{i.get('name')}: {i.get('text')}" for i in chk.get("items", []))
+            if not items:  # a check with no item (n/a) says why in its notes
+                items = "; ".join(chk.get("notes") or [])
             if len(items) > 200:
                 items = items[:200] + " ..."
             self.w(f"| {name} | {chk.get('status')} | {items.replace('|', '/')} |")

@@ -31,7 +31,7 @@ w(0) = 0.2512; segment k carries 10^(-(k-1)/20) - 10^(-k/20) of the output curre
 ## Results
 
 <!-- results start -->
-Figures from `signoff run signoff/agrella.toml` on commit 4d3ea7b (2026-12-23), run whole in a fresh clone by `.ci/run`; the drawn core (agrella_core) simulated as its extraction (C only, from layout/agrella_core.tcl), the other five blocks as their schematics (xschem netlists with estimated wire loads), at the corners and mismatch samples that each row names; signoff's status column says "on the schematic" for every row of this configuration of kind models, whose netlists are listed here. "Where" is the corner (or sample) of the worst figure; "Least" and "Greatest" span the corners. The model rows (model_gain: the Verilog-A model against those transistors; im3: on the model) are fitted at tt from the same netlists; the logic and flow rows come from Icarus and the OpenROAD flow. Rows of parts not built yet read "not measured" and stand in `signoff/pending`.
+Figures from `signoff run signoff/agrella.toml` on commit 3fcd470 (2026-12-23), run whole in a fresh clone by `.ci/run`; the drawn core (agrella_core) simulated as its extraction (C only, from layout/agrella_core.tcl), the other five blocks as their schematics (xschem netlists with estimated wire loads), at the corners and mismatch samples that each row names; signoff's status column says "on the schematic" for each row simulated in ngspice in this configuration of kind models (the transistor rows and the model's), whose netlists are listed here, and a plain "met" for the logic and flow rows. "Where" is the corner (or sample) of the worst figure; "Least" and "Greatest" span the corners. The model rows (model_gain: the Verilog-A model against those transistors; im3: on the model) are fitted at tt from the same netlists; the logic and flow rows come from Icarus and the OpenROAD flow. Rows of parts not built yet read "not measured" and stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,19 +65,21 @@ Figures from `signoff run signoff/agrella.toml` on commit 4d3ea7b (2026-12-23), 
 (This section is written by tools/readme_results.py from the run's table.)
 <!-- results end -->
 
-That run's verdict: **SIGNOFF PASS** (spec 23 of 23 items in 2,308 s; the stretch rows sfdr_low
-and im3 printed as missed, gating nothing). The three planted faults were caught (faults 3 of 3):
-the load's RL string on one output by gain_max (15.6 dB at ff_cold), the thermometer shifted by
-one in the gain logic by logic_bench (6,144 failures), a digit dropped from the core's unit counts
-in the layout script by model_gain (1.055 dB). Beside the rows, the same run printed: the model
-against the transistors at tt, bandwidth 158.0 / 157.3 MHz, noise 15.17 / 15.17 nV/rtHz, HD3 at
-code 0 -47.8 / -47.7 dBc; IM3 at code 6 on the model -61.2 dBc against -63.4 dBc from one
-transistor two-tone; the codes bench with the pins driven by the gain logic (d_cosim): step error
-0.124 dB, output common-mode excursion after a step 102.7 mV. CI took 2,786 s (46 minutes) on 8
-cores for `make check` (aim: 30 minutes; the every-code SFDR bench alone runs ~33 minutes).
+That run's verdict: **SIGNOFF PASS** (spec 23 of 23 items in 3,703 s; the stretch rows sfdr_low
+and im3 printed as missed, gating nothing). The three planted faults were caught (faults 3 of 3,
+422 s): the load's RL string on one output by gain_max (15.64 dB at ff_cold), the thermometer
+shifted by one in the gain logic by logic_bench (6,144 failures), a digit dropped from the core's
+unit counts in the layout script by model_gain (1.055 dB). Beside the rows, the same run printed:
+the model against the transistors at tt, bandwidth 158.0 / 157.3 MHz, noise 15.17 / 15.17
+nV/rtHz, HD3 at code 0 -47.76 / -47.65 dBc, supply 2.122 / 2.122 mA; IM3 at code 6 on the model
+-61.22 dBc against -63.35 dBc from one transistor two-tone; the codes bench with the pins driven by
+the gain logic (d_cosim): step error 0.124 dB, output common-mode excursion after a step 102.7 mV.
+Every row's figure equals that of the run of commit 4d3ea7b. CI took 4,260 s (71 minutes) on 8
+cores for `make check` in that run, 2,786 s for 4d3ea7b in an earlier session (aim: 30 minutes;
+the every-code SFDR bench alone ran 44 minutes in the run of 3fcd470).
 
 The drawn core's own configuration, `signoff run signoff/agrella_core.toml`, in the same CI run of
-commit 4d3ea7b: SIGNOFF PASS (DRC in both decks, LVS, C extraction, the planted layout fault
+commit 3fcd470: SIGNOFF PASS (DRC in both decks, LVS, C extraction, the planted layout fault
 caught by LVS). Area 48,335 um2 (189.95 x 254.46 um) and wiring capacitance 4,986 fF in all, from
 `make pex` on commit 852299f (the layout script has not changed since).
 

@@ -16,7 +16,7 @@ latest whole run are in the README's results table.
 | R7 noise sum | noise.vn_in_nv at ss_hot, five largest contributors printed | noise bench with tools/noise_report.py: vn_top1..5_nv, vn_rs_nv (the poly resistors do make noise) | met on the schematic at ss_hot (17.1 nV/rtHz); above the 15 nV/rtHz design target |
 | R8 amplifier ranges at ss_cold | each amplifier's output margin to its rails, vdd - vgate, every corner | stab bench margin_cmfb_mv, margin_servo_mv, vdd_minus_vgate_mv; lvt pair in the CMFB, two-stage replica servo | printed at every corner (signoff run) |
 | R9 SFDR tone sized from nominal gain | vout_mvppd within 300 +/- 10 mVppd at every code run | sfdr and sfdr_codes benches size the tone from an .ac run of the code; tools/spectrum.py prints vout_mvppd_code_N | printed; see the run logs |
-| lesser: CI time | CI within 30 minutes | .ci/run prints its time | missed: 2,786 s (46 minutes) on 8 cores for commit 4d3ea7b (both configurations, the model, imd, logic and flow benches, three faults); ~51 minutes for 852299f; 12 minutes on the schematic before the core was extracted; the every-code SFDR bench alone runs ~33 minutes (failures F19). Open |
+| lesser: CI time | CI within 30 minutes | .ci/run prints its time | missed: 4,260 s (71 minutes) on 8 cores for commit 3fcd470 (sfdr_codes 44 minutes, codes 35, startup 21-22 at each corner; 452 CPU-minutes in all, so 57 minutes at best on 8 cores); 2,786 s (46 minutes) for commit 4d3ea7b in an earlier session (both configurations, the model, imd, logic and flow benches, three faults); ~51 minutes for 852299f; 12 minutes on the schematic before the core was extracted; the every-code SFDR bench alone ran ~33 minutes there (failures F19). signoff starts the benches in the order of the locked rows (the run folders' times), so the long transients start 6 to 26 minutes in. Open |
 | lesser: output CM follows input CM; 0.85 and 0.95 V input CM at ss_cold outside CI | datasheet statement; a run outside CI | the datasheet's pins table (`docs/datasheet.md`, tools/datasheet.py) and the README's state it; one ngspice run outside CI at ss_cold, code 12, schematic netlists of commit b710bee with the fixture's input CM set to 0.85, 0.9 and 0.95 V (op and .ac): output CM 0.847, 0.896, 0.944 V; gain 9.89, 9.84, 9.77 dB | done: stated in the datasheet (from the sign-off run of 4d3ea7b); the run outside CI once (the deck is not kept) |
 | lesser: follower halves couple through RS: break differentially | stab breaks the follower loop differentially | stab bench pm_fvf_dm_deg | done |
 | lesser: complementary switch edges overlap | checked in the codes bench | codes bench node_a_glitch_mv (the smallest segment's node A while the pins move); drivers with strong pull-up, weak pull-down, so both driver outputs rise fast and fall slowly | answered in R15 below: the overlap holds on the turn-off edge; on the turn-on edge both switches are off for ~160 ps (node A glitch), recovered within the step |
@@ -34,5 +34,5 @@ latest whole run are in the README's results table.
 | issue 7: IM3 on the model, compared with the transistors | imd.im3_dbc every code (stretch row im3); one transistor two-tone at code 6 beside it; make imd's long records | imd bench (tools/imd.py bench), `make imd` (docs/imd.md) | printed: -49.73 dBc at code 0 against -50 (stretch, missed; signoff/pending); code 6: -61.2 dBc model against -63.4 dBc transistors (sign-off run of 4d3ea7b). The model carries one odd-order term fitted at code 0, so it reads 2.1 dB pessimistic at code 6 and has no even-order products |
 | issue 7: the gain logic, its bench, reset test and flow | logic.failures, logic.unknowns; flow.route_violations, setup and hold slack at slow and fast with 5 % derate; a logic fault caught | logic bench (tools/logic_bench.sh, tb/), flow bench (flow/run.sh, flow/flow_report.py with tests/test_flow_report.py); [[fault]] tests/faults/gainctl_thermometer_shifted.patch | met: 0 failures, 0 unknowns, 0 violations, setup 0.238 ns (slow), hold 0.193 ns (fast); the fault caught with 6,144 failures (sign-off run of 4d3ea7b). Failures F22, F23 |
 | issue 7: the whole circuit run with the logic that acts in it | the codes bench with the pins driven by the gain logic (d_cosim, Icarus), 1 kohm and 200 ps edges | benches/codes.sp | met: step error 0.124 dB at tt (row function_codes); CM excursion after a step 102.7 mV, node-A glitch 457 mV (sign-off run of 4d3ea7b; 1-3 ns later pin edges than the PWL drive, not compared on the extracted core) |
-| issue 7: the datasheet | every row with its limit, worst figure and corner; the main curves; each figure names its run | `make datasheet` (tools/datasheet.py, tests/test_datasheet.py) | done: docs/datasheet.md and docs/plots/ from the sign-off runs of 4d3ea7b (the generator's plot title shortened after that run) |
+| issue 7: the datasheet | every row with its limit, worst figure and corner; the main curves; each figure names its run | `make datasheet` (tools/datasheet.py, tests/test_datasheet.py) | done: docs/datasheet.md and docs/plots/ from the sign-off runs of 3fcd470 (CI run in a fresh clone; the generator's status sentence and its n/a notes changed after that run) |
 
