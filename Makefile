@@ -7,7 +7,7 @@ PDK         ?= sky130A
 XSCHEM      ?= xschem
 NETLIST_DIR ?= build/netlist
 
-BLOCKS := agrella_input agrella_replica agrella_core agrella_load agrella_cmfb agrella_bias
+BLOCKS := agrella_input agrella_replica agrella_core agrella_load agrella_cmfb agrella_bias agrella_dcoc
 
 # The kit's xschemrc, with the project's xschem/ folder appended to the symbol path.
 # top_is_subckt: the schematic is written as .subckt <block> <ports in symbol order> ... .ends.
@@ -42,10 +42,10 @@ $(NETLIST_DIR) $(XSCHEM_HOME)/.xschem:
 
 # ---- Simulation ----------------------------------------------------------------------------
 CONFIG  := signoff/agrella.toml
-BENCHES := ac noise stab idle dc sfdr tran codes startup
+BENCHES := ac noise stab idle dc dcoc dcoc_loop sfdr tran codes startup
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: typ corners mc crossings windows cmstep mc-stab mc-dc mc-sfdr test check
+.PHONY: typ corners mc crossings windows cmstep mc-stab mc-dc mc-sfdr mc-dcoc codestep dcoc-cost test check
 typ: netlist
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typ
 	@cat build/typ/spec/table.md
@@ -94,6 +94,25 @@ mc-sfdr: netlist layout
 	signoff sim $(DESIGN) sfdr --corner tt,ss_cold --at code=0,6,12 --samples 10 --out build/mc_sfdr
 	@cat build/mc_sfdr/spec/table.md
 
+# The offset servo's residual over 30 samples at the slow-cold and fast-hot corners.
+mc-dcoc: netlist layout
+	signoff sim $(CONFIG) dcoc --corner ss_cold,ff_hot --samples 30 --out build/mc_dcoc
+	@cat build/mc_dcoc/spec/table.md
+
+# A gain change 12 -> 11 with 200 kHz and 20 MHz content, the servo running (review R17).
+codestep: netlist layout
+	signoff sim $(DESIGN) codestep --corner tt,ss_cold --samples 0 --out build/codestep
+	@cat build/codestep/spec/table.md
+
+# Bandwidth and SFDR with the servo in place and with it removed, at tt and ss_hot (review R18).
+dcoc-cost: netlist layout
+	signoff sim $(DESIGN) ac --corner tt,ss_hot --samples 0 --out build/dcoc_cost/with
+	signoff sim $(DESIGN) sfdr --corner tt,ss_hot --at code=0,6,12 --samples 0 --out build/dcoc_cost/with_sfdr
+	signoff sim design/agrella_dcoc_removed.toml ac --corner tt,ss_hot --samples 0 --out build/dcoc_cost/removed
+	signoff sim design/agrella_dcoc_removed.toml sfdr --corner tt,ss_hot --at code=0,6,12 --samples 0 --out build/dcoc_cost/removed_sfdr
+	@cat build/dcoc_cost/with/spec/table.md build/dcoc_cost/with_sfdr/spec/table.md \
+	  build/dcoc_cost/removed/spec/table.md build/dcoc_cost/removed_sfdr/spec/table.md
+
 test:
 	python3 -m pytest -q tests
 
@@ -127,16 +146,25 @@ pex: netlist
 
 # ---- Gain logic (rtl/agrella_gainctl.sv) -------------------------------------------------------
 #   make logic     the gain logic compiled for ngspice's d_cosim (Icarus, through ivlng):
-#                  build/logic/agrella_gainctl.vvp, which benches/codes.sp loads through $ROOT
+#                  build/logic/agrella_gainctl.vvp with the default windows, which
+#                  benches/startup.sp loads through $ROOT, and build/logic/agrella_gainctl_short.vvp
+#                  with an 8-cycle wake-up window, for benches/codes.sp, whose 4.5 us would
+#                  otherwise lie inside the 10 us window
 #   make flow      the gain logic through the stock OpenROAD flow (sky130hd) to a routed block,
 #                  OpenSTA at slow and fast: build/flow (flow/run.sh); prints its three figures
 # The sign-off's own logic and flow benches (signoff/agrella.toml) compile and run in their run
-# folders; the codes bench needs build/logic, so `make check` builds it first.
-.PHONY: logic flow
-logic: build/logic/agrella_gainctl.vvp
+# folders; the codes and startup benches need build/logic, so `make check` builds it first.
+LOGIC_SRC := tb/agrella_gainctl_cosim.sv rtl/agrella_gainctl.sv
 
-build/logic/agrella_gainctl.vvp: rtl/agrella_gainctl.sv tb/agrella_gainctl_cosim.sv | build/logic
-	iverilog -g2012 -Wall -s agrella_gainctl_cosim -o $@ tb/agrella_gainctl_cosim.sv rtl/agrella_gainctl.sv
+.PHONY: logic flow
+logic: build/logic/agrella_gainctl.vvp build/logic/agrella_gainctl_short.vvp
+
+build/logic/agrella_gainctl.vvp: $(LOGIC_SRC) | build/logic
+	iverilog -g2012 -Wall -s agrella_gainctl_cosim -o $@ $(LOGIC_SRC)
+
+build/logic/agrella_gainctl_short.vvp: $(LOGIC_SRC) | build/logic
+	iverilog -g2012 -Wall -s agrella_gainctl_cosim -Pagrella_gainctl_cosim.N_WAKE=8 \
+	  -Pagrella_gainctl_cosim.N_ACQ=10 -o $@ $(LOGIC_SRC)
 
 build/logic:
 	mkdir -p $@
@@ -158,7 +186,10 @@ datasheet:
 #                build/imd/fit), then the long records on that model in build/imd (two tones at 19
 #                and 21 MHz, 150 mVppd each out, 4 us record, every code; the 20 MHz single-tone
 #                SFDR at 300 mVppd out, 2 us record, every code); writes the table doc/imd.md
-.PHONY: model imd
+#   make dcoc    the model fitted at tt as for imd (build/dcoc/fit), then the DC-offset servo's
+#                records on it in build/dcoc (45 mV of output offset settling in normal and fast
+#                mode at every code, a normal-mode wake-up from rest); writes doc/dcoc.md
+.PHONY: model imd dcoc
 model: build/model/agrella.osdi
 
 build/model/agrella.osdi: model/agrella.va | build/model
@@ -170,4 +201,8 @@ build/model:
 imd: netlist layout model
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/imd/fit
 	python3 tools/imd.py long --card build/imd/fit/spec/model/tt/agrella_fit.spice --out build/imd --doc doc/imd.md
+
+dcoc: netlist layout model
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/dcoc/fit
+	python3 tools/dcoc_records.py --card build/dcoc/fit/spec/model/tt/agrella_fit.spice --out build/dcoc --doc doc/dcoc.md
 

@@ -7,14 +7,15 @@
 .include benches/nodeset.spice
 .include benches/pins_code.spice
 .include netlist/agrella.spice
-* The other five blocks' schematic netlists, for the drawn core's own configuration
+* The other blocks' schematic netlists, for the drawn core's own configuration
 * (signoff/agrella_core.toml lists agrella_core alone); where signoff supplies a cell itself
-* (signoff/agrella.toml lists all six), it drops the deck's copy.
+* (signoff/agrella.toml lists all seven), it drops the deck's copy.
 .include build/netlist/agrella_input.spice
 .include build/netlist/agrella_replica.spice
 .include build/netlist/agrella_load.spice
 .include build/netlist/agrella_cmfb.spice
 .include build/netlist/agrella_bias.spice
+.include build/netlist/agrella_dcoc.spice
 Vsp sp cm dc 0 ac 0.5
 Vsn sn cm dc 0 ac 0.5 180
 .options klu

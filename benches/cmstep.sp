@@ -4,6 +4,7 @@
 * ------------------------------------------------------------------------------
 .param vdd=1.8
 .include benches/fixture.spice
+.include benches/pins_servo.spice
 .include netlist/agrella.spice
 Vsp sp cm dc 0
 Vsn sn cm dc 0

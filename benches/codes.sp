@@ -6,13 +6,16 @@
 .include benches/fixture.spice
 .include benches/nodeset.spice
 .include netlist/agrella.spice
-Vsp sp cm dc 0 sin(0 {vid/2} 20e6)
-Vsn sn cm dc 0 sin(0 {-vid/2} 20e6)
-* ---- Gain pins from the gain logic ----
+* The tone starts at 100 ns (two whole periods), after the gate switches have opened: closed
+* during the tone, they would leave its value at the opening on the coupling caps.
+Vsp sp cm dc 0 sin(0 {vid/2} 20e6 100n)
+Vsn sn cm dc 0 sin(0 {-vid/2} 20e6 100n)
+* ---- Gain and servo pins from the gain logic ----
 * Clock: 250 MHz, 200 ps edges, rising through vdd/2 at 1 ns + k*4 ns, so that no edge falls
 * within 0.9 ns of a code change (n*tc is 0 or 2 ns past a multiple of 4 ns). It runs in bursts,
-* over the first 64 ns and within 8 ns of each code change, and rests low between them: the logic
-* is one register, and every clock edge is a breakpoint that cuts ngspice's step.
+* over the first 64 ns (the short windows) and within 8 ns of each code change, and rests low
+* between them: the logic only counts inside its windows, and every clock edge is a breakpoint
+* that cuts ngspice's step.
 Vclk clk 0 pwl(0 0 0.9n 0 1.1n {vdd} 2.9n {vdd} 3.1n 0 4.9n 0 5.1n {vdd} 6.9n {vdd} 7.1n 0 8.9n 0
 + 9.1n {vdd} 10.9n {vdd} 11.1n 0 12.9n 0 13.1n {vdd} 14.9n {vdd} 15.1n 0 16.9n 0 17.1n {vdd}
 + 18.9n {vdd} 19.1n 0 20.9n 0 21.1n {vdd} 22.9n {vdd} 23.1n 0 24.9n 0 25.1n {vdd} 26.9n {vdd}
@@ -44,8 +47,8 @@ Vclk clk 0 pwl(0 0 0.9n 0 1.1n {vdd} 2.9n {vdd} 3.1n 0 4.9n 0 5.1n {vdd} 6.9n {v
 + 3853.1n {vdd} 3854.9n {vdd} 3855.1n 0 3856.9n 0 3857.1n {vdd} 3858.9n {vdd} 3859.1n 0 4192.9n 0
 + 4193.1n {vdd} 4194.9n {vdd} 4195.1n 0 4196.9n 0 4197.1n {vdd} 4198.9n {vdd} 4199.1n 0 4200.9n 0
 + 4201.1n {vdd} 4202.9n {vdd} 4203.1n 0 4204.9n 0 4205.1n {vdd} 4206.9n {vdd} 4207.1n 0)
-* Reset: low from the start (the logic clears asynchronously), released at 50 ns between edges.
-Vrst rst_n 0 pwl(0 0 50n 0 {50n+200p} {vdd})
+* Reset: low from the start (the logic clears asynchronously), released at 10 ns between edges.
+Vrst rst_n 0 pwl(0 0 10n 0 {10n+200p} {vdd})
 * code[3:0] = n from n*tc, 200 ps edges: c0 rises at odd n and falls at even n, and so on.
 Vc0 c0 0 pwl(0 0 {1*tc} 0 {1*tc+200p} {vdd} {2*tc} {vdd} {2*tc+200p} 0 {3*tc} 0 {3*tc+200p} {vdd}
 + {4*tc} {vdd} {4*tc+200p} 0 {5*tc} 0 {5*tc+200p} {vdd} {6*tc} {vdd} {6*tc+200p} 0 {7*tc} 0
@@ -55,21 +58,31 @@ Vc1 c1 0 pwl(0 0 {2*tc} 0 {2*tc+200p} {vdd} {4*tc} {vdd} {4*tc+200p} 0 {6*tc} 0 
 + {8*tc} {vdd} {8*tc+200p} 0 {10*tc} 0 {10*tc+200p} {vdd} {12*tc} {vdd} {12*tc+200p} 0)
 Vc2 c2 0 pwl(0 0 {4*tc} 0 {4*tc+200p} {vdd} {8*tc} {vdd} {8*tc+200p} 0 {12*tc} 0 {12*tc+200p} {vdd})
 Vc3 c3 0 pwl(0 0 {8*tc} 0 {8*tc+200p} {vdd})
+* Servo on, no power-down
+Vdon dcoc_on 0 {vdd}
+Vpd  pd 0 0
 * The logic's inputs, sensed at vdd/2; 10 ps in the bridge (XSPICE's default is 1 ns).
-ain [clk rst_n c3 c2 c1 c0] [dclk drst dc3 dc2 dc1 dc0] logic_in
+ain [clk rst_n pd dcoc_on c3 c2 c1 c0] [dclk drst dpd ddon dc3 dc2 dc1 dc0] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-* The gain logic: one input vector {clk, rst_n, code[3:0]} and one output vector g[11:0], each
-* MSB first (tb/agrella_gainctl_cosim.sv). delay: clock to pin of the routed block, 0.83 to
-* 0.88 ns at tt (OpenSTA on a run of flow/run.sh, no derate); d_cosim's default is 1 ns.
-alogic [dclk drst dc3 dc2 dc1 dc0] [dg11 dg10 dg9 dg8 dg7 dg6 dg5 dg4 dg3 dg2 dg1 dg0] gainctl
-.model gainctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/agrella_gainctl.vvp"] delay=0.85n
+* The gain logic: one input vector {clk, rst_n, pd, dcoc_on, code[3:0]} and one output vector
+* {fast, dcoc_fast, dcoc_en, g[11:0]}, each MSB first (tb/agrella_gainctl_cosim.sv). delay: clock
+* to pin of the routed block, 0.83 to 0.88 ns at tt (OpenSTA on a run of flow/run.sh, no
+* derate); d_cosim's default is 1 ns.
+* The short build (N_WAKE 8, N_ACQ 10 cycles): the default 10 us wake window would cover the
+* whole run. The windows start at the first edge after reset (13 ns) and end by 53 ns, before
+* the tone and the first read window, so every code change below is made with no window
+* (review R17).
+alogic [dclk drst dpd ddon dc3 dc2 dc1 dc0]
++ [dfast ddfast dden dg11 dg10 dg9 dg8 dg7 dg6 dg5 dg4 dg3 dg2 dg1 dg0] gainctl
+.model gainctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/agrella_gainctl_short.vvp"] delay=0.85n
 * The pins' drive: 0 to vdd with 200 ps edges (unknown bits after reset are the reset test's).
-aout [dg0 dg1 dg2 dg3 dg4 dg5 dg6 dg7 dg8 dg9 dg10 dg11]
-+ [gsrc0 gsrc1 gsrc2 gsrc3 gsrc4 gsrc5 gsrc6 gsrc7 gsrc8 gsrc9 gsrc10 gsrc11] logic_out
+aout [dg0 dg1 dg2 dg3 dg4 dg5 dg6 dg7 dg8 dg9 dg10 dg11 dden ddfast dfast]
++ [gsrc0 gsrc1 gsrc2 gsrc3 gsrc4 gsrc5 gsrc6 gsrc7 gsrc8 gsrc9 gsrc10 gsrc11 dsrc_en dsrc_fast fsrc]
++ logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 .options klu
 .control
-save v(outp) v(outn) v(sp) v(sn) v(xdut.gp) v(xdut.gn) v(xdut.vgate) v(xdut.xcore.a0p) v(xdut.xcore.a0n)
+save v(fsrc) v(dsrc_fast) v(dsrc_en) v(outp) v(outn) v(sp) v(sn) v(xdut.gp) v(xdut.gn) v(xdut.vgate) v(xdut.xcore.a0p) v(xdut.xcore.a0n)
 tran 0.2n 4.55u 0 0.5n
 let gc_t0 = 0.15u
 let gc_t1 = 0.2u
@@ -102,6 +115,17 @@ let unsmv = 1000 * uns
 echo "cm_excursion_mv = $&excmv"
 echo "cm_unsettled_mv = $&unsmv"
 echo "node_a_glitch_mv = $&aglitch"
+* Windows: both end before the first read window, and none opens after it
+meas tran wfast when v(fsrc)=0.5 fall=1
+meas tran wdfast when v(dsrc_fast)=0.5 fall=1
+meas tran fastmax max v(fsrc) from=0.15u to=4.55u
+meas tran dfastmax max v(dsrc_fast) from=0.15u to=4.55u
+meas tran enmin min v(dsrc_en) from=0.15u to=4.55u
+let wend = 1e9 * max(wfast, wdfast)
+let wlate = max(fastmax, dfastmax)
+echo "window_end_ns = $&wend"
+echo "window_after_v = $&wlate"
+echo "dcoc_en_min_v = $&enmin"
 write codes.raw v(outp) v(outn) v(sp) v(sn)
 .endc
 .end

@@ -7,6 +7,8 @@
 .include benches/nodeset.spice
 .include benches/pins_code.spice
 .include netlist/agrella.spice
+* Servo off: the untrimmed offset (the later .param wins)
+.param dcoc=0
 Vsp sp cm dc 0
 Vsn sn cm dc 0
 .options klu

@@ -25,7 +25,11 @@ Rg8  gsrc8 g8 1k
 Rg9  gsrc9 g9 1k
 Rg10 gsrc10 g10 1k
 Rg11 gsrc11 g11 1k
-Xdut vdd 0 inp inn outp outn ibias g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 agrella
+* Servo and gate-switch pins through 1 kohm, as the gain pins.
+Rden  dsrc_en dcoc_en 1k
+Rdfs  dsrc_fast dcoc_fast 1k
+Rfast fsrc fast 1k
+Xdut vdd 0 inp inn outp outn ibias g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 dcoc_en dcoc_fast fast agrella
 * The next stage: 200 fF on each output.
 Cl1  outp 0 200f
 Cl2  outn 0 200f

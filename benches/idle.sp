@@ -4,6 +4,7 @@
 * ------------------------------------------------------------------------------
 .param vdd=1.8 tc=200n
 .include benches/fixture.spice
+.include benches/pins_servo.spice
 .include benches/nodeset.spice
 .include netlist/agrella.spice
 Vsp sp cm dc 0

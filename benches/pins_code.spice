@@ -13,3 +13,4 @@ Vgs8  gsrc8 0 {code>8 ? vdd : 0}
 Vgs9  gsrc9 0 {code>9 ? vdd : 0}
 Vgs10 gsrc10 0 {code>10 ? vdd : 0}
 Vgs11 gsrc11 0 {code>11 ? vdd : 0}
+.include benches/pins_servo.spice

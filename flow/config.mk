@@ -25,8 +25,9 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 
-# 12 flip-flops and their decoder (about 40 cells with taps): a fixed 60 x 60 um die, core
-# inset 8 um (room for the 18 pins on met2/met3 and the core ring), well under half full.
-export DIE_AREA  = 0 0 60 60
-export CORE_AREA = 8 8 52 52
+# About 40 flip-flops (the gain pins, two 12-bit window counters, the window states and servo
+# pins) and their logic: a fixed 90 x 90 um die, core inset 10 um (room for the 23 pins on
+# met2/met3 and the core ring), well under half full.
+export DIE_AREA  = 0 0 90 90
+export CORE_AREA = 10 10 80 80
 export PLACE_DENSITY = 0.45

@@ -14,6 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dcoc_records as dr  # noqa: E402
 import imd  # noqa: E402
 import model_bench as mb  # noqa: E402
 import model_fit as mf  # noqa: E402
@@ -34,7 +35,8 @@ def w_of(code):
 
 TRUE = dict(rg=1.1e6, af=0.955, rs=1150.0, fz=4.0e8, fo=1.65e8, fy=7.3e8, qy=0.59, m=100 / 60,
             rl=2400.0, go0=1.1e-5, gow=1.3e-5, sgn=1, vnw=14e-9, fc=1.5e6, vocm=0.892,
-            idd0=2.10e-3, iddw=-3e-6, vib=0.75, vgate=1.267, hd3=-47.6, tone_in=0.189)
+            idd0=2.10e-3, iddw=-3e-6, vib=0.75, vgate=1.267, hd3=-47.6, tone_in=0.189,
+            fhp=4.5e3, kfast=25.0, adcoc=35.0, adcocf=12.0, rsw=15e3, idcoc=23e-6, nlim=3.0)
 CL, IBIAS, RLEG, CC, RIN = 200e-15, 20e-6, 100.0, 16e-12, 4e5
 TEMP = 27.0
 
@@ -63,12 +65,61 @@ def response(f, p, code):
     return gain * hin(f, p) * (1 + s / p["fz"]) / ((1 + s / fo) * pair)
 
 
-def write_runs(folder, p, truncate=None, garble=None):
+def servo(f, fp, fz=0.0):
+    """The servo loop's sensitivity: (s + 2 pi fz) / (s + 2 pi fp)."""
+    return (1j * f + fz) / (1j * f + fp)
+
+
+def servo_poles(p, mode="on"):
+    """(pole, zero) of the servo at code 12 from model/agrella.va's equations: the integrator
+    d v / dt = 2 pi fhp (kf vout - kl v), the injection idcoc g(v / (rl idcoc)) with slope g'."""
+    q = rd(p, 12) / p["rl"]
+    if mode == "fast":
+        kf, kl, slope = p["kfast"], p["kfast"] / p["adcocf"], 1.0
+    else:
+        kf, kl, slope = 1.0, 1 / p["adcoc"], 1.0
+    if mode == "knee":
+        # the DC state with I_KNEE forced: u = g(x), x = (q kf / kl) (I_KNEE / idcoc - u)
+        from scipy.optimize import brentq
+        n, loop, i = p["nlim"], q / kl, mf.I_KNEE / p["idcoc"]
+        g = lambda x: math.tanh(x ** n) ** (1 / n)  # noqa: E731
+        x = brentq(lambda x: g(x) - (i - x / loop), 1e-9, loop * i)
+        slope = knee_ratio(n, g(x))
+    return p["fhp"] * (kl + kf * slope * q), p["fhp"] * kl
+
+
+def knee_ratio(n, u):
+    """Slope of tanh(x^n)^(1/n) where it reaches u, by a central difference."""
+    x = math.atanh(u ** n) ** (1 / n)
+    g = lambda v: math.tanh(v ** n) ** (1 / n)  # noqa: E731
+    return (g(x * (1 + 1e-5)) - g(x * (1 - 1e-5))) / (2e-5 * x)
+
+
+def write_servo_runs(folder, p, loop=True, switches=True):
+    """hp_*.raw and range.raw as benches/model/transistor.sp writes them."""
+    f = np.geomspace(10, 1e7, 121)
+    off = response(f, p, 12)
+    rpar = 1 / (1 / p["rg"] + 1 / p["rsw"]) if switches else p["rg"]
+    runs = {"off": off, "gate": response(f, dict(p, rg=rpar), 12)}
+    for mode in ("on", "fast", "knee"):
+        runs[mode] = off * servo(f, *servo_poles(p, mode)) if loop else off
+    for name, h in runs.items():
+        write_raw(folder / f"hp_{name}.raw", [("AC Analysis", [
+            ("frequency", "frequency", f.astype(complex)),
+            ("v(outp)", "voltage", h / 2), ("v(outn)", "voltage", -h / 2),
+            ("v(sp)", "voltage", 0.5 * np.ones_like(h)), ("v(sn)", "voltage", -0.5 * np.ones_like(h))])])
+    vod = (mf.I_FORCE - (p["idcoc"] if loop else 0.0)) * rd(p, 12)
+    write_raw(folder / "range.raw", [("Operating Point", [
+        ("v(outp)", "voltage", [0.9 + vod / 2]), ("v(outn)", "voltage", [0.9 - vod / 2])])])
+
+
+def write_runs(folder, p, truncate=None, garble=None, loop=True, switches=True):
     """Raw files as benches/model/transistor.sp writes them."""
     folder = Path(folder)
     fa = np.geomspace(1e3, 2e9, 127)
+    write_servo_runs(folder, p, loop, switches)
     for c in range(13):
-        h = response(fa, p, c)
+        h = response(fa, p, c) * (servo(fa, *servo_poles(p)) if loop else 1)
         vecs = [("frequency", "frequency", fa.astype(complex)),
                 ("v(outp)", "voltage", h / 2), ("v(outn)", "voltage", -h / 2),
                 ("v(sp)", "voltage", 0.5 * np.ones_like(h)), ("v(sn)", "voltage", -0.5 * np.ones_like(h))]
@@ -163,6 +214,13 @@ def check_recovered(p, params, info, tol=0.03):
     assert params["iddw"] == pytest.approx(p["iddw"], abs=1e-8)
     assert params["sgn"] == p["sgn"]
     assert params["m"] == pytest.approx(100 / 60)
+    near("fhp", params["fhp"], p["fhp"])
+    near("kfast", params["kfast"], p["kfast"])
+    near("adcoc", params["adcoc"], p["adcoc"], 0.05)
+    near("adcocf", params["adcocf"], p["adcocf"], 0.05)
+    near("rsw", params["rsw"], p["rsw"], 0.05)
+    near("idcoc", params["idcoc"], p["idcoc"], 0.02)
+    near("nlim", params["nlim"], p["nlim"], 0.10)
 
 
 def test_weights_are_the_design_unit_counts():
@@ -194,7 +252,8 @@ def test_fit_other_values_sign_and_no_zero(tmp_path):
     """Other values (each about twice or half of the first set), the sign swapped, no zero."""
     p = dict(TRUE, rg=0.55e6, af=0.9, rs=2300.0, fz=1e13, fo=0.9e8, fy=1.5e9, qy=1.1, rl=4800.0,
              go0=2.2e-5, gow=0.6e-5, sgn=-1, vnw=28e-9, fc=0.7e6, hd3=-55.0, tone_in=0.1,
-             idd0=4.2e-3, iddw=2e-5)
+             idd0=4.2e-3, iddw=2e-5, fhp=9e3, kfast=12.0, adcoc=300.0, adcocf=25.0, rsw=30e3,
+             idcoc=30e-6, nlim=1.5)
     params, info = fit(write_runs(tmp_path, p))
     check_recovered(p, params, info)
     assert info["fz"] > 2e11          # no zero in the data: none in the fit
@@ -211,7 +270,7 @@ def test_fit_real_poles(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["ac_c5.raw", "ac_c12.raw", "zout_c0.raw", "noise.raw",
-                                  "tone_c0.raw", "op_c3.raw", "rl.raw"])
+                                  "tone_c0.raw", "op_c3.raw", "rl.raw", "hp_knee.raw", "range.raw"])
 def test_truncated_input_fails(tmp_path, name):
     write_runs(tmp_path, dict(TRUE), truncate=name)
     with pytest.raises((mf.FitError, spectrum.RawFileError)):
@@ -230,6 +289,67 @@ def test_missing_input_fails(tmp_path):
     (tmp_path / "zout_c12.raw").unlink()
     with pytest.raises(mf.FitError, match="missing"):
         fit(tmp_path)
+    write_runs(tmp_path, dict(TRUE))
+    (tmp_path / "hp_fast.raw").unlink()
+    with pytest.raises(mf.FitError, match="missing"):
+        fit(tmp_path)
+
+
+def test_servo_placeholder_fails(tmp_path):
+    """No loop (the servo block a placeholder): f_hp cannot be read, and the fit says so."""
+    write_runs(tmp_path, dict(TRUE), loop=False)
+    with pytest.raises(mf.FitError, match="f_hp cannot be read"):
+        fit(tmp_path)
+
+
+def test_no_gate_switches_fails(tmp_path):
+    write_runs(tmp_path, dict(TRUE), switches=False)
+    with pytest.raises(mf.FitError, match="gate switches cannot be read"):
+        fit(tmp_path)
+
+
+def test_corner_known_answer_and_garbled_sweep():
+    f = np.geomspace(10, 1e7, 121)
+    h_off = 3.0 / (1 + 1j * f / 3e8)
+    for fp, fz in ((4.5e3, 130.0), (9e3, 1.0), (110e3, 9e3)):
+        got, gotz, k, err = mf.fit_corner(f, h_off * servo(f, fp, fz), h_off, "test")
+        assert got == pytest.approx(fp, rel=0.01) and k == pytest.approx(1.0, rel=0.01)
+        if fz > 10:
+            assert gotz == pytest.approx(fz, rel=0.03)
+    bad = h_off * servo(f, 4.5e3)
+    bad[40] = np.nan
+    with pytest.raises(mf.FitError, match="garbled"):
+        mf.fit_corner(f, bad, h_off, "test")
+    with pytest.raises(mf.FitError, match="f_hp cannot be read"):
+        mf.fit_corner(f, h_off, h_off, "test")
+
+
+def test_range_and_knee_known_answers():
+    rd12 = 2260.0
+    assert mf.fit_range((40e-6 - 23e-6) * rd12, 40e-6, rd12) == pytest.approx(23e-6, rel=1e-9)
+    with pytest.raises(mf.FitError, match="inside the servo's range"):
+        mf.fit_range(0.05e-3, 40e-6, rd12)
+    with pytest.raises(mf.FitError, match="cannot be read"):
+        mf.fit_range(40e-6 * rd12, 40e-6, rd12)
+    for n in (1.0, 2.0, 4.0):
+        u = 18e-6 / 23e-6
+        assert mf.knee_slope(n, u) == pytest.approx(knee_ratio(n, u), rel=1e-4)
+        assert mf.fit_knee(4.5e3 * knee_ratio(n, u), 4.5e3, 18e-6, 23e-6, 1e9) == \
+            pytest.approx(n, rel=1e-3)
+    with pytest.raises(mf.FitError, match="inside"):
+        mf.fit_knee(2e3, 4.5e3, 18e-6, 18.2e-6, 1e9)
+
+
+def test_settle_time_known_answer_and_unsettled_record():
+    t = np.linspace(0, 400e-6, 4001)
+    tau = 30e-6
+    v = np.where(t < 1e-6, 45e-3, 45e-3 * np.exp(-(t - 1e-6) / tau))
+    assert dr.settle_time(t, v, 2e-3, 1e-6) == pytest.approx(tau * math.log(22.5), rel=1e-3)
+    assert dr.settle_time(t, -v, 1e-3, 1e-6) == pytest.approx(tau * math.log(45), rel=1e-3)
+    with pytest.raises(mf.FitError, match="still"):
+        dr.settle_time(t[:500], v[:500], 1e-3, 1e-6)
+    with pytest.raises(mf.FitError, match="garbled"):
+        dr.settle_time(t, v[:-1], 1e-3, 1e-6)
 
 
 def test_wrong_vector_fails(tmp_path):
@@ -317,7 +437,8 @@ def test_va_model_gains_follow_its_equations(tmp_path, osdi, monkeypatch):
     """The compiled model through the fixture: gain per code, sign, and the output pole."""
     p = dict(cc=16e-12, rg=1e6, vgate=1.25, af=0.95, rs=1200.0, cs=0.0, vc=50.0, fy=5e9, qy=0.6,
              m=100 / 60, rl=2000.0, go0=1e-5, gow=2e-5, cout=300e-15, vocm=0.9, sgn=-1,
-             vnw=10e-9, fc=0.0, idd0=2e-3, iddw=1e-4, rib=37500.0)
+             vnw=10e-9, fc=0.0, idd0=2e-3, iddw=1e-4, rib=37500.0,
+             rsw=20e3, fhp=6e3, kfast=20.0, adcoc=1e6, adcocf=1e6, idcoc=25e-6, nlim=2.0)
     card = tmp_path / "agrella_fit.spice"
     mf.write_card(p, str(card), ["agrella_fit: test card"])
     monkeypatch.setattr(mb, "OSDI", str(osdi))
@@ -338,6 +459,34 @@ def test_va_model_gains_follow_its_equations(tmp_path, osdi, monkeypatch):
     vn = mf.noise_in(*res["noise"], *res["ac"][12], 10e6)
     src = 4 * KB * 300.15 * 200
     assert vn == pytest.approx(math.sqrt(p["vnw"] ** 2 + src), rel=0.02)
+    # the servo and the gate switches
+    fig = mb.servo_figures(res["hp"], res["range_vod"], p["rg"], 100.0, r12)
+    fhp12 = p["fhp"] * r12 / p["rl"]
+    assert fig["fhp_khz"] == pytest.approx(fhp12 / 1e3, rel=0.02)
+    assert fig["fhp_fast_khz"] == pytest.approx(fhp12 * p["kfast"] / 1e3, rel=0.02)
+    u = mf.I_KNEE / p["idcoc"]
+    assert fig["fhp_knee_khz"] == pytest.approx(fhp12 * knee_ratio(p["nlim"], u) / 1e3, rel=0.03)
+    assert fig["range_mv"] == pytest.approx(p["idcoc"] * r12 * 1e3, rel=0.02)
+    rpar = 1 / (1 / p["rg"] + 1 / p["rsw"])
+    assert fig["gate_fast_khz"] == pytest.approx(1 / (2 * math.pi * rpar * CC) / 1e3, rel=0.03)
+
+
+def test_va_ports_match_the_subcircuit():
+    text = (ROOT / "model" / "agrella_model.spice").read_text()
+    sub = [ln.split()[2:] for ln in text.splitlines() if ln.startswith(".subckt agrella ")][0]
+    nva = [ln.split()[1:-1] for ln in text.splitlines() if ln.startswith("Nva ")][0]
+    assert nva == sub and sub[-3:] == ["dcoc_en", "dcoc_fast", "fast"]
+    va = (ROOT / "model" / "agrella.va").read_text()
+    import re
+    ports = re.search(r"module agrella_va\(([^)]*)\)", va).group(1).replace("\n", " ")
+    assert [x.strip() for x in ports.split(",")] == sub
+
+
+def test_records_outside_signoff_fail(tmp_path):
+    r = subprocess.run([sys.executable, str(ROOT / "tools" / "dcoc_records.py"), "--card",
+                        str(tmp_path / "none.spice"), "--out", str(tmp_path)],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode != 0 and "missing" in r.stderr
 
 
 @pytest.mark.parametrize("lines", ["op\nprint v(nonode)\necho done",    # a missing vector

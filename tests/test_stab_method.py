@@ -218,7 +218,8 @@ def test_stab_top_matches_the_top_level():
     assert ports == top_ports
     joins = {" vbn y1p y1n y1p y1n ": " vbn d1p d1n y1p y1n ",
              " vbn vgate agrella_replica": " vbn vgr agrella_replica",
-             " vbp vcmfb agrella_load": " vbp vcmfbl agrella_load"}
+             " vbp vcmfb agrella_load": " vbp vcmfbl agrella_load",
+             " vint vint agrella_dcoc": " vint vig agrella_dcoc"}
     expected = []
     for line in top_blocks:
         for old, new in joins.items():
@@ -229,4 +230,5 @@ def test_stab_top_matches_the_top_level():
     assert probes == [
         "Vfp y1p d1p dc 0 ac 0", "Ifp 0 y1p dc 0 ac 0", "Vfn y1n d1n dc 0 ac 0", "Ifn 0 y1n dc 0 ac 0",
         "Vrp vgate vgr dc 0 ac 0", "Irp 0 vgate dc 0 ac 0", "Vcp vcmfb vcmfbl dc 0 ac 0", "Icp 0 vcmfb dc 0 ac 0",
+        "Vdp vint vig dc 0 ac 0", "Idp 0 vint dc 0 ac 0",
     ]

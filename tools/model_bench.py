@@ -24,11 +24,14 @@ MODEL_DECK = os.path.join(ROOT, "benches", "model", "model.sp")
 CARD = "agrella_fit.spice"
 
 # signoff's own .spiceinit for its decks is not given to command benches: the same settings here.
-SPICEINIT = """set num_threads=1
+# The decks run in their run folders, and the shared bench files include each other by paths from
+# the project's root (benches/pins_servo.spice), so the root goes on ngspice's include path.
+SPICEINIT = f"""set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
+set sourcepath = ( . {ROOT} )
 """
 
 # ngspice -b ends with status 0 after most errors inside .control: its log is read as well.
@@ -96,7 +99,8 @@ def run_ngspice(deck: str, folder: str, log: str, done: str, timeout: int = 3600
 def transistor_runs(env: dict) -> mf.Runs:
     folder = env["SIGNOFF_DIR"]
     deck = fill(TRANSISTOR_DECK, {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
-                                  "ROOT": ROOT},
+                                  "ROOT": ROOT, "IFORCE": f"{mf.I_FORCE:g}",
+                                  "IKNEE": f"{mf.I_KNEE:g}"},
                 os.path.join(folder, "transistor.sp"), "model bench, transistor runs")
     run_ngspice(deck, folder, "transistor.log", "model bench: transistor runs done")
     return mf.load_runs(folder, float(env["SIGNOFF_TEMP"]), FIXTURE)
@@ -123,7 +127,7 @@ def fit_card(env: dict) -> tuple[mf.Runs, dict, dict, str]:
 
 def model_subs(env: dict, card: str) -> dict:
     return {"VDD": env["SIGNOFF_VDD"], "TEMP": env["SIGNOFF_TEMP"], "ROOT": ROOT, "OSDI": OSDI,
-            "CARD": card}
+            "CARD": card, "IFORCE": f"{mf.I_FORCE:g}", "IKNEE": f"{mf.I_KNEE:g}"}
 
 
 def gain_db(f, h, f0=mf.F_GAIN) -> float:
@@ -156,6 +160,7 @@ def model_results(folder: str) -> dict:
     p = mf._plot(j("model_tone_c0.raw"))
     t, v = spectrum.get_signal(p, "v(outp)-v(outn)")
     out["tone"] = spectrum.sfdr(t, v, mf.F0_TONE, start=mf.TONE_WINDOW[0], stop=mf.TONE_WINDOW[1])
+    out["hp"], out["range_vod"] = mf.servo_runs(folder, "model_")
     return out
 
 
@@ -186,6 +191,32 @@ def compare(runs: mf.Runs, model: dict) -> list[str]:
     return lines
 
 
+def servo_figures(hp: dict, range_vod: float, rg: float, rleg: float, rd12: float) -> dict:
+    """The servo's corners (kHz), the gate network's corner with fast high (kHz) and the range
+    (mV) from one set of servo runs, transistors or model."""
+    f, off = hp["off"]
+    normal = mf.fit_corner(f, hp["on"][1], off, "servo, normal mode")[0]
+    fast = mf.fit_corner(f, hp["fast"][1], off, "servo, fast mode")[0]
+    knee = mf.fit_corner(f, hp["knee"][1], off, "servo, knee run")[0]
+    rsw = mf.fit_switch(f, hp["gate"][1], off, rg, rleg)[0]
+    rpar = 1.0 / (1.0 / rg + 1.0 / rsw)
+    return {"fhp_khz": normal / 1e3, "fhp_fast_khz": fast / 1e3, "fhp_knee_khz": knee / 1e3,
+            "gate_fast_khz": 1.0 / (2 * math.pi * rpar * mf.CC) / 1e3,
+            "range_mv": (mf.I_FORCE * rd12 - range_vod) * 1e3}
+
+
+def compare_servo(runs: mf.Runs, model: dict, params: dict, info: dict) -> list[str]:
+    rd12 = info["rd12"]
+    t = servo_figures(runs.hp, runs.range_vod, params["rg"], runs.rleg, rd12)
+    m = servo_figures(model["hp"], model["range_vod"], params["rg"], runs.rleg, rd12)
+    lines = []
+    for k in ("fhp_khz", "fhp_fast_khz", "fhp_knee_khz", "gate_fast_khz", "range_mv"):
+        name = k.rsplit("_", 1)
+        lines.append(figure(f"{name[0]}_transistor_{name[1]}", t[k], ".3f"))
+        lines.append(figure(f"{name[0]}_model_{name[1]}", m[k], ".3f"))
+    return lines
+
+
 def param_lines(params: dict, info: dict) -> list[str]:
     out = [f"param: {k} {v:.6g}" for k, v in params.items()]
     out += [f"param: fit {k} {v:.6g}" for k, v in info.items()]
@@ -200,7 +231,8 @@ def main() -> int:
         deck = fill(MODEL_DECK, model_subs(env, card), os.path.join(folder, "model.sp"),
                     "model bench, model runs")
         run_ngspice(deck, folder, "model.log", "model bench: model runs done")
-        lines = compare(runs, model_results(folder))
+        model = model_results(folder)
+        lines = compare(runs, model) + compare_servo(runs, model, params, info)
     except (BenchError, mf.FitError, spectrum.RawFileError, ValueError, OSError) as exc:
         print(f"model_bench.py: error: {exc}", file=sys.stderr)
         return 1

@@ -29,6 +29,11 @@ F_NOISE = 10e6      # the noise figure's frequency
 FIT_FMAX = 6e8      # top of the pole/zero fit (above it, poles the model does not hold)
 F0_TONE = 20e6      # the compression tone
 TONE_WINDOW = (0.15e-6, 0.55e-6)
+I_FORCE = 40e-6     # the range run: DC current into outp and out of outn, beyond the servo's range
+I_KNEE = 18e-6      # the knee run: the same, inside the range (about 40 mV at the output)
+N_LIMIT_MAX = 16.0
+# hp_*.raw: loop open, gate switches closed, loop closed, fast mode, loop closed with I_KNEE forced
+HP_RUNS = ("off", "gate", "on", "fast", "knee")
 
 
 class FitError(ValueError):
@@ -58,6 +63,8 @@ class Runs:
     tone_gate_amp: float  # its differential amplitude at the inputs (V peak)
     tone_out_amp: float
     op: dict          # code -> dict(vocm, idd, vibias, vgate)
+    hp: dict          # HP_RUNS name -> (f, H): code 12 from 10 Hz, the servo and the gate switches
+    range_vod: float  # output voltage with I_FORCE forced and the servo on
     temp_c: float
     cload: float      # the bench's load per output (F)
     ibias: float      # the bench's bias current (A)
@@ -126,10 +133,30 @@ def load_runs(folder: str, temp_c: float, fixture: str) -> Runs:
         g = lambda n: float(np.real(p.vector(n)[0]))  # noqa: E731
         op[c] = dict(vocm=(g("v(outp)") + g("v(outn)")) / 2, idd=-g("i(vdd)"),
                      vibias=g("v(ibias)"), vgate=g("v(xdut.vgate)"))
+    hp, range_vod = servo_runs(folder)
     cl, ib, rleg = fixture_values(fixture)
     return Runs(ac=ac, fvf=fvf, zout=zout, rl_f=rl_f, rl_y=rl_y, noise_f=noise_f, onoise=onoise,
                 tone_hd3_dbc=ro.hd3_dbc, tone_gate_amp=ri.fund_amp_v, tone_out_amp=ro.fund_amp_v,
-                op=op, temp_c=float(temp_c), cload=cl, ibias=ib, rleg=rleg)
+                op=op, hp=hp, range_vod=range_vod, temp_c=float(temp_c), cload=cl, ibias=ib,
+                rleg=rleg)
+
+
+def servo_runs(folder: str, prefix: str = "") -> tuple[dict, float]:
+    """The servo's runs at code 12 (transistor.sp or model.sp): {name: (f, H)} and the range
+    run's output voltage."""
+    hp = {}
+    for name in HP_RUNS:
+        p = _plot(os.path.join(folder, f"{prefix}hp_{name}.raw"))
+        if not p.is_complex:
+            raise FitError(f"{prefix}hp_{name}.raw is not an .ac result")
+        hp[name] = (p.scale.real, _diff(p, "v(outp)", "v(outn)") / _diff(p, "v(sp)", "v(sn)"))
+    f0 = hp["off"][0]
+    for name, (f, _) in hp.items():
+        if f.shape != f0.shape or not np.allclose(f, f0, rtol=1e-6):
+            raise FitError(f"{prefix}hp_{name}.raw: its sweep is not that of {prefix}hp_off.raw")
+    p = _plot(os.path.join(folder, f"{prefix}range.raw"))
+    vod = float(np.real(p.vector("v(outp)")[0] - p.vector("v(outn)")[0]))
+    return hp, vod
 
 
 def _at(f, y, f0):
@@ -190,6 +217,102 @@ def _fit_rg(f, h, rleg):
     if not r.success or np.max(np.abs(r.fun)) > 0.1:
         raise FitError(f"the high-pass corner does not fit one rg (worst {np.max(np.abs(r.fun)):.3f} Np)")
     return math.exp(r.x[0])
+
+
+def fit_corner(f, h_on, h_off, what: str) -> tuple[float, float, float, float]:
+    """The servo's corner from the loop closed over the loop open: (fp, fz, k, worst error in Np)
+    of h_on / h_off = k (s + 2 pi fz) / (s + 2 pi fp). fp is the corner f_hp; fp / fz - 1 is the
+    loop's DC gain, which the floor at the bottom of the sweep shows."""
+    f = np.asarray(f, dtype=float)
+    r = np.abs(np.asarray(h_on) / np.asarray(h_off))
+    if r.shape != f.shape or f.size < 20 or not np.all(np.isfinite(r)):
+        raise FitError(f"{what}: garbled sweep")
+    k0 = float(np.median(r[f >= f[-1] / 10]))
+    below = np.where(r / k0 < 1 / math.sqrt(2))[0]
+    if below.size == 0 or below[-1] + 1 >= f.size or r[0] / k0 > 0.5:
+        raise FitError(f"{what}: no high-pass corner between {f[0]:g} and {f[-1]:g} Hz, so the "
+                       "servo's f_hp cannot be read (is the loop there and closed?)")
+    i = below[-1]
+    y0, y1 = math.log(r[i] / k0), math.log(r[i + 1] / k0)
+    x0, x1 = math.log(f[i]), math.log(f[i + 1])
+    fp0 = math.exp(x0 + (x1 - x0) * (-0.5 * math.log(2) - y0) / (y1 - y0))
+    fz0 = max(fp0 * r[0] / k0, f[0] / 100)
+    lr = np.log(r)
+
+    def res(x):
+        fp, fz, k = np.exp(x)
+        return np.log(np.abs(k * (f - 1j * fz) / (f - 1j * fp))) - lr
+    fit = least_squares(res, [math.log(fp0), math.log(fz0), math.log(k0)],
+                        bounds=([math.log(f[0]), math.log(f[0] / 1e4), math.log(0.5)],
+                                [math.log(f[-1]), math.log(fp0), math.log(2.0)]))
+    fp, fz, k = (float(v) for v in np.exp(fit.x))
+    worst = float(np.max(np.abs(fit.fun)))
+    if worst > 0.15 or not 0.8 < k < 1.25:
+        raise FitError(f"{what}: not a first-order high-pass at {fp:g} Hz (worst {worst:.3f} Np, "
+                       f"gain {k:.3f})")
+    return fp, fz, k, worst
+
+
+def fit_switch(f, h_gate, h_off, rg, rleg) -> tuple[float, float]:
+    """(rsw, worst error in Np): the gate switch across rg, from the gate network's corner with
+    fast high over the same with fast low."""
+    f = np.asarray(f, dtype=float)
+    r = np.abs(np.asarray(h_gate) / np.asarray(h_off))
+    if r.shape != f.shape or f.size < 20 or not np.all(np.isfinite(r)):
+        raise FitError("the gate-switch sweep is garbled")
+    lr = np.log(r)
+
+    def res(x):
+        rp = math.exp(x[0])
+        return np.log(np.abs(input_network(f, rp, rleg) / input_network(f, rg, rleg))) - lr
+    fit = least_squares(res, [math.log(rg / 30)], bounds=([math.log(10.0)], [math.log(rg)]))
+    rp = math.exp(fit.x[0])
+    worst = float(np.max(np.abs(fit.fun)))
+    if rp > rg / 3:
+        raise FitError(f"the gate network's corner moves by {rg / rp:.2f} x with fast high, so the "
+                       "gate switches cannot be read (are they there?)")
+    if worst > 0.1:
+        raise FitError(f"the gate network with fast high does not fit one resistance (worst "
+                       f"{worst:.3f} Np)")
+    return 1.0 / (1.0 / rp - 1.0 / rg), worst
+
+
+def fit_range(vod: float, iforce: float, rd: float) -> float:
+    """The servo's injection range (A, differential) from the output voltage left with iforce
+    forced into the outputs, rd the differential output resistance."""
+    if not (math.isfinite(vod) and iforce > 0 and rd > 0):
+        raise FitError(f"range run: garbled input (vod {vod!r}, iforce {iforce!r}, rd {rd!r})")
+    if vod < 0.05 * iforce * rd:
+        raise FitError(f"range run: {vod * 1e3:.2f} mV left of {iforce * rd * 1e3:.1f} mV forced, "
+                       "so the forced offset is inside the servo's range: raise I_FORCE")
+    idcoc = iforce - vod / rd
+    if idcoc < 0.05 * iforce:
+        raise FitError(f"range run: the servo removes {idcoc * rd * 1e3:.2f} mV of "
+                       f"{iforce * rd * 1e3:.1f} mV forced, so its range cannot be read")
+    return idcoc
+
+
+def knee_slope(n: float, u: float) -> float:
+    """Slope of tanh(|x|^n)^(1/n) over its slope at 0, where it reaches u (0 < u < 1)."""
+    un = u ** n
+    return math.atanh(un) ** ((n - 1) / n) * (1 - un * un) / u ** (n - 1)
+
+
+def fit_knee(fhp_knee: float, fhp: float, iknee: float, idcoc: float, dc_gain: float) -> float:
+    """nlim: the knee of the injection's limit, from the loop's corner with iknee forced over its
+    corner at zero, dc_gain the loop's DC gain."""
+    u = iknee / idcoc * dc_gain / (1 + dc_gain)
+    rho = fhp_knee / fhp * (1 + 1 / dc_gain) - 1 / dc_gain
+    if not 0.1 < u < 0.97:
+        raise FitError(f"knee run: {iknee * 1e6:.1f} uA is {u:.2f} of the range {idcoc * 1e6:.1f} uA; "
+                       "it must lie well inside it")
+    if not 0 < rho < 1.1:
+        raise FitError(f"knee run: the corner moves by {rho:.3f} x with the offset cancelled")
+    if rho <= knee_slope(1.0, u):
+        return 1.0
+    if rho >= knee_slope(N_LIMIT_MAX, u):
+        return N_LIMIT_MAX
+    return brentq(lambda n: knee_slope(n, u) - rho, 1.0, N_LIMIT_MAX, xtol=1e-6)
 
 
 def _fit_poles(f, h, rg, rleg):
@@ -309,7 +432,10 @@ def fit(runs: Runs) -> tuple[dict, dict]:
     for c in CODES:
         if c not in runs.ac:
             raise FitError(f"no .ac result for code {c}")
-    rg = _fit_rg(f12, h12, runs.rleg)
+    fh = runs.hp["off"][0]
+    rg = _fit_rg(fh, runs.hp["off"][1], runs.rleg)
+    fhp12, fz12, _, hp_err = fit_corner(fh, runs.hp["on"][1], runs.hp["off"][1],
+                                        "servo, normal mode")
     af = abs(runs.fvf)
     if not 0.5 < af < 1.05:
         raise FitError(f"follower gain af = {af:.3f}: out of range")
@@ -323,7 +449,9 @@ def fit(runs: Runs) -> tuple[dict, dict]:
     if go0 + min(gow, 0.0) < -0.05 / rl:
         raise FitError(f"output conductance besides rl is negative (go0 {go0:g}, gow {gow:g})")
     rd12 = 1.0 / g12
-    fo, fy, qy, fz, a12, sgn, pz_err_db = _fit_poles(f12, h12, rg, runs.rleg)
+    # the servo's high-pass, a few tenths of a degree at 1 MHz, is divided out before the poles
+    h12_open = h12 * (f12 - 1j * fhp12) / (f12 - 1j * fz12)
+    fo, fy, qy, fz, a12, sgn, pz_err_db = _fit_poles(f12, h12_open, rg, runs.rleg)
     rs = M_RATIO * af * rd12 / a12
     cs = 1.0 / (2 * np.pi * fz * rs)
     cout = 1.0 / (np.pi * fo * rd12) - runs.cload
@@ -338,15 +466,37 @@ def fit(runs: Runs) -> tuple[dict, dict]:
     vocm = float(np.mean([runs.op[c]["vocm"] for c in CODES]))
     rib = float(np.mean([runs.op[c]["vibias"] for c in CODES])) / runs.ibias
     vgate = float(np.mean([runs.op[c]["vgate"] for c in CODES]))
+    fhp12_fast, fz12_fast, _, hp_fast_err = fit_corner(fh, runs.hp["fast"][1], runs.hp["off"][1],
+                                                       "servo, fast mode")
+    rsw, sw_err = fit_switch(fh, runs.hp["gate"][1], runs.hp["off"][1], rg, runs.rleg)
+    idcoc = fit_range(runs.range_vod, I_FORCE, rd12)
+    fhp12_knee, _, _, hp_knee_err = fit_corner(fh, runs.hp["knee"][1], runs.hp["off"][1],
+                                               "servo, knee run")
+    # the loop: f_hp = fhp (rd / rl) (kf + kl rl / rd), DC gain (rd / rl) kf / kl (model/agrella.va)
+    loop12 = fhp12 / fz12 - 1
+    loop12_fast = fhp12_fast / fz12_fast - 1
+    if not (loop12 > 1 and loop12_fast > 1):
+        raise FitError(f"the servo's DC loop gain is {loop12:.2f} (normal), {loop12_fast:.2f} (fast)")
+    adcoc = loop12 * rl / rd12
+    adcocf = loop12_fast * rl / rd12
+    fhp = fhp12 / (rd12 / rl + 1 / adcoc)
+    kfast = fhp12_fast / (fhp * (rd12 / rl + 1 / adcocf))
+    nlim = fit_knee(fhp12_knee, fhp12, I_KNEE, idcoc, loop12)
     params = dict(cc=CC, rg=rg, vgate=vgate, af=af, rs=rs, cs=cs, vc=vc, fy=fy, qy=qy,
                   m=M_RATIO, rl=rl, go0=go0, gow=gow, cout=cout, vocm=vocm, sgn=sgn,
-                  vnw=vnw, fc=fc, idd0=float(idd0), iddw=float(iddw), rib=rib)
+                  vnw=vnw, fc=fc, idd0=float(idd0), iddw=float(iddw), rib=rib,
+                  rsw=rsw, fhp=fhp, kfast=kfast, adcoc=adcoc, adcocf=adcocf, idcoc=idcoc,
+                  nlim=nlim)
     for k, v in params.items():
         if not math.isfinite(v):
             raise FitError(f"parameter {k} is not finite")
     info = dict(fo=fo, fz=fz, a12=a12, pz_err_db=pz_err_db, hd3_fit_dbc=hd3_fit,
                 hd3_transistor_dbc=runs.tone_hd3_dbc, rd12=rd12,
-                vocm_spread=float(np.ptp([runs.op[c]["vocm"] for c in CODES])))
+                vocm_spread=float(np.ptp([runs.op[c]["vocm"] for c in CODES])),
+                fhp12_hz=fhp12, fhp12_fast_hz=fhp12_fast, fhp12_knee_hz=fhp12_knee,
+                loop12=loop12, loop12_fast=loop12_fast,
+                hp_err_np=max(hp_err, hp_fast_err, hp_knee_err),
+                switch_err_np=sw_err, range_mv=idcoc * rd12 * 1e3)
     return params, info
 
 

@@ -10,6 +10,10 @@
 .include @CARD@
 Vsp sp cm dc 0 ac {sac} sin(0 {vid/2} 20e6)
 Vsn sn cm dc 0 ac {sac} 180 sin(0 {-vid/2} 20e6)
+* a DC current ios into outp and out of outn (0 but in the servo's knee and range runs)
+.param ios=0
+Izp 0 outp dc {ios}
+Izn 0 outn dc {-ios}
 .control
 pre_osdi @OSDI@
 set wr_singlescale
@@ -23,7 +27,35 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12
   set rawname = model_ac_c{$c}.raw
   write $rawname v(outp) v(outn) v(sp) v(sn)
 end
+* servo and gate switches at code 12, as the transistor runs
 alterparam code = 12
+alterparam dcoc = 0
+reset
+ac dec 10 10 1e7
+write model_hp_off.raw v(outp) v(outn) v(sp) v(sn)
+alterparam gatefast = 1
+reset
+ac dec 10 10 1e7
+write model_hp_gate.raw v(outp) v(outn) v(sp) v(sn)
+alterparam gatefast = 0
+alterparam dcoc = 1
+reset
+ac dec 10 10 1e7
+write model_hp_on.raw v(outp) v(outn) v(sp) v(sn)
+alterparam dcocfast = 1
+reset
+ac dec 10 10 1e7
+write model_hp_fast.raw v(outp) v(outn) v(sp) v(sn)
+alterparam dcocfast = 0
+alterparam ios = @IKNEE@
+reset
+ac dec 10 10 1e7
+write model_hp_knee.raw v(outp) v(outn) v(sp) v(sn)
+alterparam ios = @IFORCE@
+reset
+op
+write model_range.raw v(outp) v(outn)
+alterparam ios = 0
 reset
 noise v(outp, outn) Vsp dec 10 1e5 1e9
 setplot previous

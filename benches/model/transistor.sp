@@ -11,9 +11,11 @@
 .include @ROOT@/netlist/agrella.spice
 Vsp sp cm dc 0 ac {sac} sin(0 {vid/2} 20e6)
 Vsn sn cm dc 0 ac {sac} 180 sin(0 {-vid/2} 20e6)
-* The output impedance probe: a differential current zac into outp and out of outn (0 but in zout).
-Izp 0 outp dc 0 ac {zac}
-Izn 0 outn dc 0 ac {zac} 180
+* The output impedance probe: a differential current zac into outp and out of outn (0 but in zout),
+* and a DC current ios the same way (0 but in the servo's knee and range runs).
+.param ios=0
+Izp 0 outp dc {ios} ac {zac}
+Izn 0 outn dc {-ios} ac {zac} 180
 * The load resistor alone: a second agrella_load with its PMOS sources and switches off.
 Xrl vdd 0 lp ln vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd agrella_load
 Vlp lp 0 dc 0.9 ac 0.5
@@ -44,11 +46,41 @@ foreach c 0 12
   set rawname = zout_c{$c}.raw
   write $rawname v(outp) v(outn)
 end
-* .noise at code 12 (the default sparse solver: KLU breaks .noise); the spectrum is the plot before
-* the integrated one
+* servo and gate switches at code 12: the loop open, the gate switches closed, the loop closed in
+* both modes, from 10 Hz, and normal mode again with @IKNEE@ A forced into the outputs; then
+* the servo against @IFORCE@ A, beyond its range
 alterparam sac = 0.5
 alterparam zac = 0
 alterparam code = 12
+alterparam dcoc = 0
+reset
+ac dec 10 10 1e7
+write hp_off.raw v(outp) v(outn) v(sp) v(sn)
+alterparam gatefast = 1
+reset
+ac dec 10 10 1e7
+write hp_gate.raw v(outp) v(outn) v(sp) v(sn)
+alterparam gatefast = 0
+alterparam dcoc = 1
+reset
+ac dec 10 10 1e7
+write hp_on.raw v(outp) v(outn) v(sp) v(sn)
+alterparam dcocfast = 1
+reset
+ac dec 10 10 1e7
+write hp_fast.raw v(outp) v(outn) v(sp) v(sn)
+alterparam dcocfast = 0
+alterparam ios = @IKNEE@
+reset
+ac dec 10 10 1e7
+write hp_knee.raw v(outp) v(outn) v(sp) v(sn)
+alterparam ios = @IFORCE@
+reset
+op
+write range.raw v(outp) v(outn)
+alterparam ios = 0
+* .noise at code 12 (the default sparse solver: KLU breaks .noise); the spectrum is the plot before
+* the integrated one
 reset
 noise v(outp, outn) Vsp dec 10 1e5 1e9
 setplot previous

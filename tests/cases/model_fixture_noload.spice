@@ -1,12 +1,5 @@
 * model_fixture_noload: benches/fixture.spice without its load line Cl1 (test input of tests/test_model_fit.py)
-* Models the use the specification describes: a 200 ohm differential source at 0.9 V common
-* mode, 200 fF on each output, 20 uA into ibias from the supply, and the DUT.
-* The deck defines the parameter vdd and the pin sources that drive gsrc0..gsrc11 (each reaches
-* its pin through 1 kohm, as from the gain logic), and the signal sources Vsp (sp to cm) and Vsn
-* (sn to cm). The supply and the bias current start at vdd0/vdd of their value and ramp to it in
-* tramp (defaults: already there; the startup bench sets vdd0=0 after including this file, and
-* ramps them from 0). No dc value is given:
-* a transient's operating point then starts from the value at t = 0.
+* Supply and bias ramp from vdd0 in tramp: the startup bench sets vdd0 = 0 after including this.
 .param vdd0={vdd} tramp=1n
 * A first guess for the operating point: the 1 Mohm res_xhigh_po gate resistors' voltage
 * coefficient can overflow when Newton starts far away.
@@ -30,6 +23,10 @@ Rg8  gsrc8 g8 1k
 Rg9  gsrc9 g9 1k
 Rg10 gsrc10 g10 1k
 Rg11 gsrc11 g11 1k
-Xdut vdd 0 inp inn outp outn ibias g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 agrella
+* Servo and gate-switch pins through 1 kohm, as the gain pins.
+Rden  dsrc_en dcoc_en 1k
+Rdfs  dsrc_fast dcoc_fast 1k
+Rfast fsrc fast 1k
+Xdut vdd 0 inp inn outp outn ibias g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 dcoc_en dcoc_fast fast agrella
 * The next stage: 200 fF on each output.
 Cl2  outn 0 200f

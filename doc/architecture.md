@@ -6,22 +6,25 @@ the built blocks differ from the plan's port table, the difference and its reaso
 
 | cell | ports (in order) | differs from the plan |
 |---|---|---|
-| `agrella_input` | inp inn gp gn vgate vcmi vss | none |
+| `agrella_input` | inp inn gp gn vgate vcmi vss vdd fast | `vdd` supplies the inverter of the fast-settle gates |
 | `agrella_replica` | vdd vss vbp vgate vcasn vbn vgr | `vbn` feeds the replica's level-shift sink; `vgr` is the replica follower's gate, a loop-break pin joined to `vgate` in the top level |
 | `agrella_core` (drawn: `layout/agrella_core.tcl`) | vdd vss gp gn outp outn g0..g11 vbp vcasn vbn d1p d1n y1p y1n gl0..gl11 | `vbn` feeds the level-shift sinks; `d1p d1n` (the followers' drains) and `y1p y1n` (their load nodes: I1 source and level shift) are loop-break pins, joined in the top level; `gl0..gl11` drive the load's partner switches from each segment's own driver (review R14) |
 | `agrella_load` | vdd vss outp outn gl0..gl11 vbp vcmfb | the partners' switch gates `gl0..gl11` come from the core's segment drivers, not from the gain pins (review R14: one driver per segment for the segment and its partners); `vss` for the resistors' bodies and the estimated wire loads |
 | `agrella_cmfb` | vdd vss outp outn vcmi vcmfb vbn | none |
 | `agrella_bias` | vdd vss ibias vbp vbn | none |
-| `agrella` (top, `netlist/agrella.spice`) | vdd vss inp inn outp outn ibias g0..g11 | none |
+| `agrella_dcoc` | vdd vss outp outn dcoc_en dcoc_fast vbn vbp vint vig | `vint` (the integrator's output) and `vig` (the injection pair's gate) are a loop-break pair, joined in the top level |
+| `agrella` (top, `netlist/agrella.spice`) | vdd vss inp inn outp outn ibias g0..g11 dcoc_en dcoc_fast fast | none |
 
 ## Loop-break pins
-No probe or ideal element sits inside a block. The three feedback loops that the stab bench
-measures by Tian's method each pass through a joint between blocks, where the bench puts its
-injection sources instead of the top level's plain joint:
+No probe or ideal element sits inside a block. The four feedback loops that the benches measure
+by Tian's method each pass through a joint between blocks, where the bench's own top level
+(`benches/stab_top.spice`) puts its injection sources instead of the top level's plain joint:
 - the follower loop (X -> M1 -> Y1 -> level shift -> Y2 -> M2 -> X), at the followers' drains
   (`d1p`-`y1p`, `d1n`-`y1n`), driven differentially and in common mode;
 - the replica servo loop, at the replica follower's gate (`vgate`-`vgr`);
-- the output common-mode loop, at the CMFB output (`vcmfb` between `agrella_cmfb` and `agrella_load`).
+- the output common-mode loop, at the CMFB output (`vcmfb` between `agrella_cmfb` and `agrella_load`);
+- the DC-offset servo loop, at the integrator's output (`vint`-`vig`), measured by the servo's
+  own bench (`benches/dcoc_loop.sp`); the other three by the stab bench.
 
 ## The drawn core
 `layout/agrella_core.tcl` (Magic's device generators, painted wires; `make layout`) draws the core
