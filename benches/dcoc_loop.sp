@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------
 * dcoc_loop.sp  offset servo: margin, corner, range, settling
 * ------------------------------------------------------------------------------
-.param vdd=1.8 code=12 vid=0 iinj0=0 iinj=0 tstep=0.1u
+.param vdd=1.8 code=12 vid=0 iinj0=0 istep=0 tstep=0.1u
 .include benches/fixture.spice
 .include benches/nodeset.spice
 .include benches/pins_code.spice
@@ -11,9 +11,10 @@ Vsp sp cm dc 0 sin(0 {vid/2} 20e6)
 Vsn sn cm dc 0 sin(0 {-vid/2} 20e6)
 
 * Offset stimulus
-* A differential current at the output pins, outside the IP: iinj0 before tstep, iinj after.
-* Positive iinj raises outp against outn.
-Iinj outn outp pwl(0 {iinj0} {tstep} {iinj0} {tstep+1n} {iinj})
+* A differential current at the output pins, outside the IP: iinj0 (A), and from tstep a step of
+* istep (uA, so that a computed value reaches alterparam as a plain decimal). Positive currents
+* raise outp against outn.
+Iinj outn outp pwl(0 {iinj0} {tstep} {iinj0} {tstep+1n} {iinj0+istep*1e-6})
 .options klu
 
 .control
@@ -23,11 +24,13 @@ save outp outn xdut.vint v.xdut.vdp#branch
 let pm = vector(4)
 let ugf = vector(4)
 let vod = vector(4)
-let slope = vector(4)
+let slope = vector(6)
 let k = 0
 let rpos = 0
 let rneg = 0
 let rdiff = 0
+let itone = 0
+let istep_run = 0
 
 * ---- Loop gain by Tian's method: codes 0 and 12, normal and fast ----
 foreach c 0 12
@@ -75,7 +78,6 @@ let k = 0
 foreach i 60u -60u
   foreach d 0 1
     alterparam iinj0 = $i
-    alterparam iinj = $i
     alterparam dcoc = $d
     reset
     tran 5n 0.3u 0 20n
@@ -98,33 +100,44 @@ alterparam dcoc = 1
 * ---- Fast-mode settling of a 45 mV offset, code 12 ----
 * The servo starts settled with no offset; at tstep the stimulus opens 45 mV, which the servo
 * returns in fast mode. Nothing fast is read, so the step is free.
-let i45 = 0.045 / rdiff
+let isettle = 0.045 / rdiff * 1e6
 alterparam iinj0 = 0
-alterparam iinj = $&i45
+alterparam istep = $&isettle
 alterparam dcocfast = 1
 reset
 tran 20n 20.1u 0 100n
+* The last time point outside 1 mV; the run's end where it never comes within.
 let vodm = abs(v(outp) - v(outn)) * 1000
-meas tran t45 when vodm=1 fall=last from=0.2u
-let tset = (t45 - 0.1e-6) * 1e6
+let tset = (vecmax(time * (vodm gt 1)) - 0.1e-6) * 1e6
+let vend = vodm[length(vodm) - 1]
 echo "settle_fast_us = $&tset"
+echo "offset_end_fast_mv = $&vend"
 
 * ---- Corner with a full-scale 20 MHz tone present, code 12 ----
 * The integrator's slope after a 10 mV offset step, with and without a tone of 300 mVppd at the
-* output, read over whole periods: their ratio scales the small-signal corner to the corner
-* with the tone, because Gm1 compresses with signal.
-let i10 = 0.010 / rdiff
-alterparam iinj = $&i10
+* output, read over whole periods: their ratio scales the small-signal corner to the corner with
+* the tone, because Gm1 compresses with signal. With the tone the step is taken both ways and
+* the slopes halved, so that what the tone alone does to vint drops out.
+let itone = 0.010 / rdiff * 1e6
 let k = 0
 foreach f 0 1
-  foreach v 0 0.047
+  * runs: 0 quiet (no tone), 1 tone and the step up, 2 tone and the step down
+  foreach r 0 1 2
     alterparam dcocfast = $f
-    alterparam vid = $v
-    reset
-    if $v > 0
-      tran 0.5n 0.4u 0 0.5n
+    if $r = 2
+      let istep_run = 0 - itone
     else
+      let istep_run = itone
+    end
+    alterparam istep = $&istep_run
+    if $r = 0
+      alterparam vid = 0
+      reset
       tran 5n 0.4u 0 5n
+    else
+      alterparam vid = 0.047
+      reset
+      tran 0.5n 0.4u 0 0.5n
     end
     meas tran vi0_$&k avg v(xdut.vint) from=0.15u to=0.2u
     meas tran vi1_$&k avg v(xdut.vint) from=0.35u to=0.4u
@@ -136,8 +149,8 @@ foreach f 0 1
     let k = k + 1
   end
 end
-let rnorm = slope[1] / slope[0]
-let rfast = slope[3] / slope[2]
+let rnorm = (slope[1] - slope[2]) / 2 / slope[0]
+let rfast = (slope[4] - slope[5]) / 2 / slope[3]
 let ftone = min(ugf[2] * rnorm, ugf[0] * rnorm)
 let ftonefast = min(ugf[3] * rfast, ugf[1] * rfast)
 echo "tone_ratio = $&rnorm"

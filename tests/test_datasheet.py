@@ -21,6 +21,8 @@ from rawwriter import write_raw  # noqa: E402
 
 LIMITS = ds.read_limits(ROOT / "signoff" / "agrella.limits.toml")
 SPECS = LIMITS["specs"]
+OWN = {s["name"]: s for s in ds.tomllib.loads((ROOT / "signoff" / "agrella.toml").read_text())["spec"]
+       if s["name"].startswith("dcoc_")}
 
 
 # ---- values.csv and the worst per row ----------------------------------------------------------
@@ -179,7 +181,8 @@ def _steps(code_step):
 def _tree(tmp_path):
     """A clean git tree with the files that the generator reads from the project."""
     tree = tmp_path / "tree"
-    for rel in ("signoff/agrella.limits.toml", "netlist/agrella.spice", "rtl/agrella_gainctl.sv"):
+    for rel in ("signoff/agrella.limits.toml", "signoff/agrella.toml", "netlist/agrella.spice",
+                "rtl/agrella_gainctl.sv"):
         (tree / rel).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / rel, tree / rel)
     for args in (["init", "-q"], ["add", "-A"],
@@ -193,8 +196,8 @@ def _run(tmp_path, order=1):
     spec = run / "spec"
     spec.mkdir(parents=True)
     vals, table = ["row,where,value,unit,netlist"], ["| Row | Status |", "|---|---|"]
-    for name in LIMITS["order"]:
-        s = SPECS[name]
+    for name in LIMITS["order"] + list(OWN):
+        s = {**SPECS, **OWN}[name]
         v = s.get("min", s.get("max", 1.0))
         pair = [f"{name},tt,{v},u,schematic", f"{name},ss_hot,{v + 1},u,schematic"]
         vals += pair[::order]
@@ -213,6 +216,13 @@ def _run(tmp_path, order=1):
         _log(spec / "dc" / f"tt_sample_{k}", {"vos_c12_mv": v12, "vos_c0_mv": v0,
                                               "vocm_c12_mv": v0, "vocm_c0_mv": v12})
     _log(spec / "idle" / "tt", {"vocm_vicm_800": 0.8, "vocm_vicm_900": 0.9, "vocm_vicm_1000": 1.0})
+    for c in CORNERS:
+        _log(spec / "dcoc_loop" / c, {"range_mv": 50 + CORNERS.index(c), "fhp_low_khz": 4.0,
+                                      "fhp_high_khz": 5.0, "fhp_fast_khz": 120.0, "fhp_tone_khz": 3.9,
+                                      "pm_deg": 75.0, "settle_fast_us": 8.0})
+        _log(spec / "startup" / c, {"settle_us": 5.5, "offset_settle_us": 7.25})
+    for k, r in enumerate([0.5, 1.5, 1.0][::order], start=1):
+        _log(spec / "dcoc" / f"tt_sample_{k}", {"residual_mv": r})
     _log(spec / "imd" / "tt", {"im3_dbc": -49.7}, "command.log")
     _log(spec / "model" / "tt", {"gain_err_db": 0.001}, "command.log")
     (spec / "model" / "tt" / "agrella_fit.spice").write_text(".model agrella_fit agrella_va (rs=1150)\n")
@@ -255,7 +265,11 @@ def test_generator_on_a_synthetic_run(tmp_path, order):
     assert "| 0.80 | 0.800 |" in md and "| 1.00 | 1.000 |" in md
     # noise: 51 nV out over a gain of 3
     assert "`xdut.m2` | 6.80" in md
-    assert "commit " in md and "## 10. Verilog-A model" in md
+    assert "commit " in md and "## 11. Verilog-A model" in md
+    # the servo: per corner, the residual over the samples in both orders, the logic's windows
+    assert "| ff_hot | 54.0 | 4.00 | 5.00 | 120.0 | 3.90 | 75.0 | 8.00 | 5.50 | 7.25 |" in md
+    assert "sigma of 0.50 mV and reaches 1.50 mV" in md
+    assert "high for 2500 cycles (10 us)" in md and "| dcoc_residual | " in md
     for png in ("gain_freq.png", "steps.png", "sfdr.png", "noise.png"):
         p = tmp_path / "out" / "plots" / png
         assert p.is_file() and 2_000 < p.stat().st_size < 100_000, png
@@ -269,6 +283,7 @@ def test_a_modified_tree_fails(tmp_path):
 
 
 @pytest.mark.parametrize("victim", ["spec/sfdr/ss_cold_code_6", "spec/dc", "spec/idle/tt",
+                                    "spec/dcoc_loop/ss_hot", "spec/dcoc", "spec/startup/tt/run.log",
                                     "spec/imd/tt/command.log",
                                     "spec/noise/ss_hot/ac_sweep.raw", "report.json"])
 def test_a_missing_input_fails(tmp_path, victim):

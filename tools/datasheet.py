@@ -316,7 +316,8 @@ class Sheet:
 
     def pins(self):
         ports = read_ports(self.root / "netlist" / "agrella.spice")
-        want = ["vdd", "vss", "inp", "inn", "outp", "outn", "ibias"] + [f"g{j}" for j in range(12)]
+        want = (["vdd", "vss", "inp", "inn", "outp", "outn", "ibias"] + [f"g{j}" for j in range(12)]
+                + ["dcoc_en", "dcoc_fast", "fast"])
         if ports != want:
             raise DatasheetError(f"netlist/agrella.spice: ports {ports} are not {want}")
         self.w("## 2. Pins", "")
@@ -326,11 +327,17 @@ class Sheet:
             ["outp, outn", "out", "differential output, 200 fF load a side; its common mode follows "
              "the input common mode (section 8)"],
             ["ibias", "in", "20 uA into the pin from a reference"],
-            ["g0 .. g11", "in", "thermometer gain pins: code n raises g0 .. g(n-1), gain -2 + n dB"]])
+            ["g0 .. g11", "in", "thermometer gain pins: code n raises g0 .. g(n-1), gain -2 + n dB"],
+            ["dcoc_en", "in", "offset servo on (section 9)"],
+            ["dcoc_fast", "in", "offset servo in fast mode"],
+            ["fast", "in", "input gate resistors bypassed, at wake-up only"]])
         ports = read_sv_ports(self.root / "rtl" / "agrella_gainctl.sv")
         what = {"clk": "clock, rising edge, up to 250 MHz", "rst_n": "asynchronous reset, active "
                 "low: code 0", "code": "binary gain code; 13 to 15 give 12",
-                "g": "gain pins g0 .. g11, from flip-flops"}
+                "g": "gain pins g0 .. g11, from flip-flops", "dcoc_on": "offset servo wanted",
+                "pd": "power-down request (a logic input only until the power-down mode is built)",
+                "dcoc_en": "servo pin: dcoc_on while pd is low", "dcoc_fast": "servo pin: wake-up and "
+                "acquisition windows", "fast": "gate-switch pin: wake-up window"}
         self.table("The gain logic `agrella_gainctl` (rtl/agrella_gainctl.sv) drives the gain pins.",
                    ["port", "direction", "width", "function"],
                    [[n, d, wd or "1", what.get(n, "")] for d, wd, n in ports])
@@ -472,8 +479,75 @@ class Sheet:
                    ["input common mode (V)", "output common mode (V)"],
                    [[f"{k / 1000:.2f}", f"{v:.3f}"] for k, v in sweep])
 
+    def servo(self):
+        rtl = (self.root / "rtl" / "agrella_gainctl.sv").read_text()
+        cycles = {}
+        for name in ("N_WAKE", "N_ACQ"):
+            m = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", rtl)
+            if not m:
+                raise DatasheetError(f"rtl/agrella_gainctl.sv: no default for {name}")
+            cycles[name] = int(m.group(1))
+        self.w("## 9. Offset servo", "",
+               "The input is AC-coupled, so the DC at the output is the amplifier's own offset. A "
+               "continuous-time servo (agrella_dcoc) senses the outputs through 200 kohm, integrates "
+               "their difference on about 20 pF and steers a current between the outputs that "
+               "returns it, so the channel gains a second high-pass corner, the servo loop's unity "
+               "gain. PMOS partners feed each side half of the steered tail, so the common-mode "
+               "loop carries none of it. The residual is the integrator input's own offset.", "")
+        self.table("The gain logic drives the servo pins as follows (windows counted at 250 MHz).",
+                   ["event", "dcoc_en", "dcoc_fast", "fast"], [
+            ["reset release or pd falling (wake-up)", "dcoc_on",
+             f"high for {cycles['N_WAKE']} cycles ({cycles['N_WAKE'] / 250:.0f} us), longer if "
+             "dcoc_en rises with it", f"high for {cycles['N_WAKE']} cycles"],
+            ["dcoc_en rising", "high", f"high for {cycles['N_ACQ']} cycles "
+             f"({cycles['N_ACQ'] / 250:.0f} us)", "unchanged"],
+            ["pd high", "low", "low", "low"],
+            ["a gain code change", "unchanged", "unchanged", "unchanged"]])
+        self.w("With dcoc_en low the injection and its partners are off and the integrator is held "
+               "at zero correction. The gate switches close only at wake-up, because closing them "
+               "on a gain change would cut the input's low frequencies and release them as a step.", "")
+        rows = []
+        for c in self.corners:
+            loop, up = self.figs("dcoc_loop", c), self.figs("startup", c)
+            rows.append([c] + [f"{need(loop, n, c):.{d}f}" for n, d in (
+                ("range_mv", 1), ("fhp_low_khz", 2), ("fhp_high_khz", 2), ("fhp_fast_khz", 1),
+                ("fhp_tone_khz", 2), ("pm_deg", 1), ("settle_fast_us", 2))]
+                + [f"{need(up, n, c):.2f}" for n in ("settle_us", "offset_settle_us")])
+        self.table("The servo loop at each corner (dcoc_loop and startup benches): the offset it can "
+                   "return, its corner in normal mode over codes 0 and 12, in fast mode, and in "
+                   "normal mode with a 300 mVppd 20 MHz tone at the output, its phase margin, the "
+                   "time a 45 mV offset takes to come within 1 mV in fast mode, and the wake-up "
+                   "times from the supply ramp of the gates (within 5 mV) and of the offset "
+                   "(within 2 mV).", ["corner", "range (mV)", "f_hp low (kHz)", "f_hp high (kHz)",
+                                      "f_hp fast (kHz)", "f_hp tone (kHz)", "margin (deg)",
+                                      "fast settling (us)", "gates (us)", "offset (us)"], rows)
+        res = np.array([need(read_figures(p), "residual_mv", p) for p in self.samples("dcoc")])
+        self.w(f"Over {len(res)} mismatch samples at tt the residual offset (the larger of codes 0 and "
+               f"12) has a sigma of {res.std(ddof=1):.2f} mV and reaches {res.max():.2f} mV at worst, "
+               "against the untrimmed offset of section 8.", "")
+        path = self.root / "signoff" / "agrella.toml"
+        try:
+            own = [sp for sp in tomllib.loads(path.read_text()).get("spec", [])
+                   if sp.get("name", "").startswith("dcoc_")]
+        except (OSError, tomllib.TOMLDecodeError) as exc:
+            raise DatasheetError(f"{path}: {exc}") from None
+        if not own:
+            raise DatasheetError(f"{path}: no dcoc_ row")
+        rows = []
+        for spec in own:
+            name = spec["name"]
+            vals = [v for v in self.values if v.row == name]
+            status = self.status.get(spec["about"])
+            if not vals or status is None:
+                raise DatasheetError(f"values.csv or table.md: no result for row {name}")
+            wv = worst(vals, spec)
+            rows.append([name, spec["about"], limit_text(spec), f"{wv.value:.4g}",
+                         spec.get("unit", ""), wv.where, status])
+        self.table("The servo's rows are the project's own, held like the others.",
+                   ["row", "condition", "limit", "worst", "unit", "where", "status"], rows)
+
     def layout(self):
-        self.w("## 9. Drawn core", "", "Figure 5 shows the drawn core (layout/agrella_core.tcl), "
+        self.w("## 10. Drawn core", "", "Figure 5 shows the drawn core (layout/agrella_core.tcl), "
                "with the follower pairs in isolated p-wells and the mirror and segment arrays in "
                "common-centroid placement.", "")
         self.w("![agrella_core layout](layout.png)", "")
@@ -490,7 +564,7 @@ class Sheet:
         card = self.bench("model", "tt") / "agrella_fit.spice"
         if not card.is_file():
             raise DatasheetError(f"{card}: missing")
-        self.w("## 10. Verilog-A model", "",
+        self.w("## 11. Verilog-A model", "",
                "The model (model/agrella.va, compiled by `make model`) stands for the whole amplifier "
                "with the top level's pins. The model bench fits its card from block simulations at "
                "each corner. It is used in a deck as follows.", "", "```", ".control",
@@ -502,7 +576,7 @@ class Sheet:
 
     def write(self, out):
         for part in (self.description, self.pins, self.conditions, self.rows, self.gain,
-                     self.linearity, self.noise, self.dc_levels, self.layout, self.model):
+                     self.linearity, self.noise, self.dc_levels, self.servo, self.layout, self.model):
             part()
         Path(out).parent.mkdir(parents=True, exist_ok=True)
         Path(out).write_text("\n".join(self.lines).rstrip("\n") + "\n")

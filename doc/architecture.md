@@ -64,3 +64,8 @@ The extraction has no p-well/deep-n-well junction: the follower's body (x) misse
 | RS capacitors | (none) | ~0.5 pF across RS (CSX1/CSX2, one each way round) | capacitive degeneration: the extracted core's bandwidth at ss 85 C (failures F12) |
 | idle output cascodes | on vcasn | each segment's output cascodes driven by an inverter on its dump gate, supplied from vcasn: on vcasn while the segment steers, at vss while it dumps | a dumping segment's cascode turned on whenever the output fell below vcasn - Vth, which switched its source capacitance onto the output within each period (review R22) |
 | partner drive | the gain pins | a NAND of gi and a copy of gi in each segment's driver (gl) | the output common mode after a gain change (review R14, failures F14) |
+| servo integrator | C_I 2 x ~20 pF, differential, with its own CM hold | one 20 pF integrator (vint) against a reference vref made inside the block (8 pF), reset to vref while dcoc_en is low | a single-ended Gm1 with a mirror load defines its own level; vref is a scaled copy of Gm2's device, so Gm2's tail keeps ~0.45 V at every corner |
+| servo Gm1 | lvt pair | nfet_01v8 W=20 L=15 under lvt cascodes, loads two pfet_01v8_lvt W=4 L=20 in series a side | lvt doubled the mismatch; without cascodes the pair's output conductance against vint's swing gave 2-3 mV of offset with no mismatch |
+| servo fast mode | Gm1 x ~30 | a second pair (W=20 L=4, cascoded, own mirror W=48 L=4) on its own 10 uA tail, switched by dcoc_fast | the normal mirror keeps its level; fast-mode loop gain (failures F29) |
+| servo tail | I_T ~44 uA, off with dcoc_en | 54 uA (27 vbn units); while dcoc_en is low it is dumped to vdd, not switched off | range at ff_cold (48.4 mV); switching the tail off kicked vbn by 28-36 mV (failures F28) |
+| servo partners | PMOS partners of I_T/2 | 4 vbp units and a two-unit stack a side (27 uA) under lvt cascodes W=8 L=0.5, whose gates go to vdd while dcoc_en is low | bandwidth (failures F30) |

@@ -283,3 +283,47 @@ made through signoff, and by hand with the same .spiceinit, bin them correctly.
   analyses are copied into `set` variables first.
 - `ngspice -b` ends with status 0 after errors inside `.control`: the model and imd benches read
   the log for errors and missing vectors and fail on them.
+
+## F28. The servo's enable edge kicked the shared bias (first cut of agrella_dcoc)
+- Seen: codes bench at tt, driven by the logic: void, "gp or gn is 5.073 mV from vgate". When
+  dcoc_en rose after reset release, vbn fell from 0.750 to 0.714 V and vgate 6 mV, recovering over
+  about 1 us (scratch transient at tt: vbn -27.9 mV).
+- Cause: the 27-unit injection tail had its enable switch in its sources. While off, the sources
+  floated up; switching on pulled their gate-source charge out of vbn, which every block shares.
+- Fix: the switch sits between the tail's drains and the pair, and while dcoc_en is low the tail's
+  current is dumped to vdd through MDN/MDP, so the tail never leaves saturation (vbn -0.30 mV,
+  vgate +2.3 mV on the same edge). The tail therefore draws its 54 uA with the servo disabled
+  too. The fast pair's tail switch moved into its drains the same way.
+
+## F29. Fast mode's loop gain too low to settle a 45 mV offset
+- Seen: the model fitted at tt from the first cut (make dcoc): fast-mode DC loop gain 18.8, so a
+  45 mV offset settles to 2.3 mV and never within 1 mV.
+- Cause: the fast pair (W=40 L=1) had its own short mirror (pfet W=4 L=1), whose output
+  conductance loads the integrator node.
+- Fix: fast pair W=20 L=4 under lvt cascodes on vc, mirror pfet W=48 L=4: DC loop gain 216 at tt
+  (scratch Tian deck), settling 4.8 us at tt, 3.9 us at ff_cold, 7.6 us at ff_hot (dcoc_loop).
+- Still missed at the slow corners: after 20 us, 1.51 mV is left at ss_cold and 2.38 mV at
+  ss_hot (dcoc_loop, schematic of the second cut). Three cuts are recorded: the first cut (loop
+  gain 19-23 at tt), the second with the cascoded fast pair and a W=16 mirror (3.26 and 4.59 mV
+  left), the third with the W=48 mirror (1.51 and 2.38 mV). The leftover grows with how far vint
+  must rise, so a device on vint's path runs out of headroom at 1.62 V (the normal mirror's
+  stacked lvt output pair, or the injection device MGP, whose source follows vint towards its
+  drain at the output); which one was not isolated. Row dcoc_settle stays in signoff/pending.
+
+## F30. The servo's devices on the outputs cost 4 % of bandwidth
+- Seen: ac at ss_hot: 128.8 MHz with the servo's first cut, 134.3 MHz with the block removed
+  (-4.1 %, target within 2 %).
+- Cause: the injection pair's drains (lvt W=40 nf=4) and the partners' drains on outp/outn.
+- Fix: the pair halved (W=20 nf=2) and small lvt cascodes (W=8 L=0.5) between the partners and
+  the outputs: 132.1 MHz (-1.6 %).
+
+## F31. The servo adds 1.4 nV/rtHz at the input, against a 1 nV target
+- Seen: noise at ss_hot, code 12: 17.66 nV/rtHz with the block removed, 17.73 with the first cut
+  (1.5 nV/rtHz in quadrature), 17.72 with the second (1.40). The noise row itself (20) is met.
+- Cause: the injection pair with its 4 kohm degeneration, and the partners (27 uA each), put their
+  current noise straight onto the outputs; the first cut's breakdown gave RSP/RSN 7.2, MGP/MGN 3.8
+  and the partners 9.7 (output, 1e-18 V^2/Hz).
+- Tried: smaller devices (second cut); a filter on the partners' gates (cascode and 2 x 4 pF),
+  which cut their noise 16 times but put the cascode in triode, whose own noise made up for it, so
+  it was removed. Open: a larger degeneration needs vref and the tail lowered to keep MGP's drain
+  headroom at full steering.
