@@ -503,3 +503,18 @@ def test_good_simulation_passes(tmp_path):
     deck = tmp_path / "good.sp"
     deck.write_text("good deck\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nprint v(a)\necho done\n.endc\n.end\n")
     mb.run_ngspice(str(deck), str(tmp_path), "good.log", "done")
+
+
+def test_corner_with_peaking_needs_the_looser_bound():
+    # a second pole at 2.5 fp puts ~1 dB of peaking on the high-pass: the first-order fit misses
+    # it by 0.15-0.3 Np, so the strict bound refuses it and the fast mode's bound takes it
+    f = np.geomspace(10, 1e7, 121)
+    h_off = 3.0 / (1 + 1j * f / 3e8)
+    fp, p2 = 110e3, 275e3
+    s_over = 1j * f / fp
+    loop = 1 / (s_over * (1 + 1j * f / p2))
+    h_on = h_off / (1 + loop)
+    with pytest.raises(mf.FitError, match="not a first-order"):
+        mf.fit_corner(f, h_on, h_off, "test")
+    got, _, _, err = mf.fit_corner(f, h_on, h_off, "test", tol=mf.FAST_TOL)
+    assert 0.15 < err <= mf.FAST_TOL and got == pytest.approx(fp, rel=0.5)

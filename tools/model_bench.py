@@ -196,7 +196,7 @@ def servo_figures(hp: dict, range_vod: float, rg: float, rleg: float, rd12: floa
     (mV) from one set of servo runs, transistors or model."""
     f, off = hp["off"]
     normal = mf.fit_corner(f, hp["on"][1], off, "servo, normal mode")[0]
-    fast = mf.fit_corner(f, hp["fast"][1], off, "servo, fast mode")[0]
+    fast = mf.fit_corner(f, hp["fast"][1], off, "servo, fast mode", tol=mf.FAST_TOL)[0]
     knee = mf.fit_corner(f, hp["knee"][1], off, "servo, knee run")[0]
     rsw = mf.fit_switch(f, hp["gate"][1], off, rg, rleg)[0]
     rpar = 1.0 / (1.0 / rg + 1.0 / rsw)

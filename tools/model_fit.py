@@ -219,10 +219,14 @@ def _fit_rg(f, h, rleg):
     return math.exp(r.x[0])
 
 
-def fit_corner(f, h_on, h_off, what: str) -> tuple[float, float, float, float]:
+FAST_TOL = 0.3
+
+
+def fit_corner(f, h_on, h_off, what: str, tol: float = 0.15) -> tuple[float, float, float, float]:
     """The servo's corner from the loop closed over the loop open: (fp, fz, k, worst error in Np)
     of h_on / h_off = k (s + 2 pi fz) / (s + 2 pi fp). fp is the corner f_hp; fp / fz - 1 is the
-    loop's DC gain, which the floor at the bottom of the sweep shows."""
+    loop's DC gain, which the floor at the bottom of the sweep shows. tol is the worst error
+    allowed, in Np."""
     f = np.asarray(f, dtype=float)
     r = np.abs(np.asarray(h_on) / np.asarray(h_off))
     if r.shape != f.shape or f.size < 20 or not np.all(np.isfinite(r)):
@@ -247,7 +251,7 @@ def fit_corner(f, h_on, h_off, what: str) -> tuple[float, float, float, float]:
                                 [math.log(f[-1]), math.log(fp0), math.log(2.0)]))
     fp, fz, k = (float(v) for v in np.exp(fit.x))
     worst = float(np.max(np.abs(fit.fun)))
-    if worst > 0.15 or not 0.8 < k < 1.25:
+    if worst > tol or not 0.8 < k < 1.25:
         raise FitError(f"{what}: not a first-order high-pass at {fp:g} Hz (worst {worst:.3f} Np, "
                        f"gain {k:.3f})")
     return fp, fz, k, worst
@@ -466,8 +470,10 @@ def fit(runs: Runs) -> tuple[dict, dict]:
     vocm = float(np.mean([runs.op[c]["vocm"] for c in CODES]))
     rib = float(np.mean([runs.op[c]["vibias"] for c in CODES])) / runs.ibias
     vgate = float(np.mean([runs.op[c]["vgate"] for c in CODES]))
+    # Fast mode peaks by ~0.8 dB near its corner (a second pole at the fast mirror), which the
+    # first-order servo leaves out: its fit is held to 0.3 Np, and its error is printed.
     fhp12_fast, fz12_fast, _, hp_fast_err = fit_corner(fh, runs.hp["fast"][1], runs.hp["off"][1],
-                                                       "servo, fast mode")
+                                                       "servo, fast mode", tol=FAST_TOL)
     rsw, sw_err = fit_switch(fh, runs.hp["gate"][1], runs.hp["off"][1], rg, runs.rleg)
     idcoc = fit_range(runs.range_vod, I_FORCE, rd12)
     fhp12_knee, _, _, hp_knee_err = fit_corner(fh, runs.hp["knee"][1], runs.hp["off"][1],
