@@ -135,12 +135,12 @@ The findings are listed in the order they were raised.
      - A fast window on every code change cuts the input and kicks it back
      - serious
      - The logic opens the gate switches' window only at wake-up (reset release, pd falling); a code change opens none
-     - logic bench (code changes during and after windows against the reference model); codes bench with the logic's pins (its 4.5 us show no window after the 8-cycle wake-up); ``make codestep`` (a 12 -> 11 change with 200 kHz and 20 MHz content)
+     - logic bench (code changes during and after windows against the reference model); codes bench with the logic's pins (its 4.5 us show no window after the 8-cycle wake-up); the codestep design bench (``signoff sim design/agrella_design.toml codestep --corner tt``, as ``make codestep`` runs it at tt and ss_cold) on commit b3af199: peak output 150.7 mV before and 133.5 mV after the change (full scale 150 mV a side of zero, +10 % is 165 mV); the offset, averaged over each 200 kHz period, decays smoothly from the run's start (-4.2, -3.1, -2.0, -1.4, -0.95, -0.62 mV in successive 5 us windows, the change at 5 us) with no step at the change
    * - R18
      - The servo's input pair on the outputs loads and distorts them
      - serious
      - 200 kohm res_xhigh_po before each Gm1 gate; cascoded partners and a smaller injection pair (failures F30)
-     - ``make dcoc-cost`` (ac and sfdr at tt and ss_hot with the servo in place and removed, design/agrella_dcoc_removed.toml); design run of the second cut: bw at ss_hot 132.1 against 134.3 MHz (-1.6 %)
+     - ``make dcoc-cost`` on commit b3af199 (ac and sfdr at tt and ss_hot with the servo in place and removed, design/agrella_dcoc_removed.toml): bw -2.4 % at tt and -1.6 % at ss_hot; SFDR at code 0 -0.21 dB at tt and -0.44 dB at ss_hot, up to -0.53 dB at code 6 (failures F32: the 2 % and 0.3 dB targets are missed narrowly)
    * - R19
      - Injection range +/- 24 mV instead of +/- 48 mV
      - serious

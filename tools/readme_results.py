@@ -29,7 +29,7 @@ def render(table_text: str, commit: str, date: str, limits: dict) -> str:
         out.append("| " + " | ".join(cells) + " |")
     intro = (f"The table below is the sign-off run of commit {commit} ({date}), run whole in a "
              "fresh clone by `.ci/run`. The drawn core was simulated as its extraction and the "
-             "other five blocks as their schematics. \"Where\" names the corner or sample of the "
+             "other six blocks as their schematics. \"Where\" names the corner or sample of the "
              "worst figure. The logic and flow rows have no corner, and signoff's status says a "
              "plain \"met\" for them.")
     return "\n".join([START, intro, "", *out, "", "(Written by tools/readme_results.py.)", END])

@@ -327,3 +327,16 @@ made through signoff, and by hand with the same .spiceinit, bin them correctly.
   which cut their noise 16 times but put the cascode in triode, whose own noise made up for it, so
   it was removed. Open: a larger degeneration needs vref and the tail lowered to keep MGP's drain
   headroom at full steering.
+
+## F32. What the servo costs in bandwidth and SFDR, against its 2 % and 0.3 dB targets
+- Seen: `make dcoc-cost` on commit b3af199 (the core extracted, the servo's second cut as its
+  schematic, against the same runs with the block removed): bandwidth 153.28 against 156.98 MHz
+  at tt (-2.4 %) and 132.15 against 134.33 MHz at ss_hot (-1.6 %); maximum gain 0.07 dB lower at
+  tt. SFDR at codes 0, 6 and 12: tt 53.61 / 65.87 / 82.01 against 53.82 / 66.15 / 83.63 dBc,
+  ss_hot 50.94 / 59.76 / 62.04 against 51.38 / 60.29 / 62.54 dBc. The targets are missed by
+  0.4 % of bandwidth at tt and by up to 0.5 dB of SFDR at ss_hot (1.6 dB at tt, code 12, where
+  the SFDR is 82 dBc); every specification row keeps its margin.
+- Cause: the capacitance and the nonlinear drain conductance of the injection devices and their
+  cascoded partners on the outputs; the first cut lost 4.1 % at ss_hot (F30).
+- Not mended in this issue: smaller partner cascodes or an injection into a lower-swing node are
+  the next moves.
