@@ -73,6 +73,11 @@ The table below is the sign-off run of commit 7e50e2e (2026-12-23), run whole in
 (Written by tools/readme_results.py.)
 <!-- results end -->
 
+That run predates the offset servo (dcoc_en, dcoc_fast, fast and the block agrella_dcoc) and its
+rows, which every sign-off run now makes; the servo's figures so far come from the design runs named
+in `doc/design_review.rst` (R16-R20) and `doc/failures.md` (F28-F32), and the datasheet is remade by
+`make datasheet` from the first whole sign-off run that includes them.
+
 That run's verdict is **SIGNOFF PASS**, with spec 24 of 24 items in 848 s and both stretch rows
 (sfdr_low, im3) met. The three planted faults were caught (faults 3 of 3, 160 s): the load's RL
 string on one output by gain_max, the thermometer shifted by one in the gain logic by logic_bench,
