@@ -145,7 +145,7 @@ The findings are listed in the order they were raised.
      - Injection range +/- 24 mV instead of +/- 48 mV
      - serious
      - Tail I_T = 54 uA with PMOS partners of 27 uA a side, on with dcoc_en
-     - dcoc_loop range_mv at every corner (row dcoc_range, 45 mV; 48.4 mV least at ff_cold in the design run of the second cut); dcoc bench residual over 30 samples (row dcoc_residual) (sign-off run)
+     - dcoc_loop range_mv at every corner (row dcoc_range, 45 mV; 48.4 mV least at ff_cold in the design run of the second cut); dcoc bench residual over 30 samples (row dcoc_residual; 1.02 mV worst at tt in a local ``.ci/run`` of b3af199, whose sign-off had not ended at the stop)
    * - R20
      - Power-down release and dcoc_en rising start no fast window
      - serious
