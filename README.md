@@ -38,62 +38,66 @@ w(0) = 0.2512; segment k carries 10^(-(k-1)/20) - 10^(-k/20) of the output curre
 ## Results
 
 <!-- results start -->
-The table below is the sign-off run of commit 7e50e2e (2026-12-23), run whole in a fresh clone by `.ci/run`. The drawn core was simulated as its extraction and the other five blocks as their schematics. "Where" names the corner or sample of the worst figure. The logic and flow rows have no corner, and signoff's status says a plain "met" for them.
+The table below is the sign-off run of commit b3af199 (2026-12-24), run whole in a fresh clone by `.ci/run`. The drawn core was simulated as its extraction and the other six blocks as their schematics. "Where" names the corner or sample of the worst figure. The logic and flow rows have no corner, and signoff's status says a plain "met" for them.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain, 10 +/- 1.5 dB, every corner | at least 8.5, at most 11.5 | 9.5678 | dB | ss_hot | 9.5678 | 10.035 | met on the schematic |
-| Smallest 1 dB step over all codes (monotonic), every corner | at least 0.7 | 0.87347 | dB | ss_hot | 0.87347 | 0.88018 | met on the schematic |
-| Largest 1 dB step over all codes, every corner | at most 1.3 | 1.0489 | dB | ff_hot | 1.04 | 1.0489 | met on the schematic |
-| Smallest step over all codes, every mismatch sample | at least 0.7 | 0.86916 | dB | tt sample 27 | 0.86916 | 0.88424 | met on the schematic |
-| Largest step over all codes, every mismatch sample | at most 1.3 | 1.0532 | dB | tt sample 4 | 1.031 | 1.0532 | met on the schematic |
-| -3 dB bandwidth at maximum gain, every corner | at least 100 | 134.33 | MHz | ss_hot | 134.33 | 210.06 | met on the schematic |
-| SFDR, 20 MHz tone, 300 mVppd out, top, middle and bottom codes, every corner | at least 42 | 50.935 | dBc | ff_hot code=0 | 50.935 | 86.16 | met on the schematic |
-| SFDR, 20 MHz tone, 300 mVppd out, every code, typical | at least 42 | 53.819 | dBc | tt code=0 | 53.819 | 83.625 | met on the schematic |
-| Stretch: SFDR at the lowest code | at least 48 | 50.935 | dBc | ff_hot code=0 | 50.935 | 54.508 | met on the schematic (stretch) |
-| Input-referred noise at 10 MHz, maximum gain, ss and 85 C | at most 20 | 17.658 | nV/rtHz | ss_hot | 17.658 | 17.658 | met on the schematic |
-| Phase margin of the common-mode loop, least over all codes | at least 50 | 75.093 | deg | ff_cold | 75.093 | 96.608 | met on the schematic |
+| Maximum gain, 10 +/- 1.5 dB, every corner | at least 8.5, at most 11.5 | 9.4261 | dB | ss_hot | 9.4261 | 9.9904 | met on the schematic |
+| Smallest 1 dB step over all codes (monotonic), every corner | at least 0.7 | 0.87402 | dB | ss_hot | 0.87402 | 0.8802 | met on the schematic |
+| Largest 1 dB step over all codes, every corner | at most 1.3 | 1.0489 | dB | ff_hot | 1.0407 | 1.0489 | met on the schematic |
+| Smallest step over all codes, every mismatch sample | at least 0.7 | 0.86059 | dB | tt sample 21 | 0.86059 | 0.88451 | met on the schematic |
+| Largest step over all codes, every mismatch sample | at most 1.3 | 1.0547 | dB | tt sample 4 | 1.0346 | 1.0547 | met on the schematic |
+| -3 dB bandwidth at maximum gain, every corner | at least 100 | 132.15 | MHz | ss_hot | 132.15 | 205.32 | met on the schematic |
+| SFDR, 20 MHz tone, 300 mVppd out, top, middle and bottom codes, every corner | at least 42 | 50.743 | dBc | ff_hot code=0 | 50.743 | 82.889 | met on the schematic |
+| SFDR, 20 MHz tone, 300 mVppd out, every code, typical | at least 42 | 53.606 | dBc | tt code=0 | 53.606 | 82.011 | met on the schematic |
+| Stretch: SFDR at the lowest code | at least 48 | 50.743 | dBc | ff_hot code=0 | 50.743 | 54.201 | met on the schematic (stretch) |
+| Input-referred noise at 10 MHz, maximum gain, ss and 85 C | at most 20 | 17.715 | nV/rtHz | ss_hot | 17.715 | 17.715 | met on the schematic |
+| Phase margin of the common-mode loop, least over all codes | at least 50 | 74.585 | deg | ff_cold | 74.585 | 102.97 | met on the schematic |
 | Phase margin of the follower loop, least over all codes | at least 50 | 75.402 | deg | ss_cold | 75.402 | 80.195 | met on the schematic |
-| Phase margin of the replica loop that sets the gate level | at least 50 | 62.17 | deg | ss_cold | 62.17 | 68.808 | met on the schematic |
-| Output common mode within 0.9 V +/- 60 mV, worst over all codes | at most 60 | 10.985 | mV | ff_hot | 1.2798 | 10.985 | met on the schematic |
-| Output common mode within 0.9 V +/- 60 mV, codes 0 and 12, every mismatch sample | at most 60 | 19.052 | mV | tt sample 25 | 0.2385 | 19.052 | met on the schematic |
-| Supply current, worst over codes, from a transient | at most 2.8 | 2.1519 | mA | tt | 2.1519 | 2.1519 | met on the schematic |
-| Untrimmed output offset, sigma over mismatch samples (reported, does not gate) | no limit | 9.8001 | mV | tt, sigma of 30 samples | 9.8001 | 9.8001 | measured on the schematic (stretch) |
-| Whole circuit in transient, 20 MHz tone at maximum gain, every corner | at least 8.5, at most 11.5 | 9.3923 | dB | ss_hot | 9.3923 | 9.9369 | met on the schematic |
-| Whole circuit in transient, gain stepped through all 13 codes by its pins, worst step error | at most 0.3 | 0.1251 | dB | tt | 0.1251 | 0.1251 | met on the schematic |
-| Gain at maximum code after the supply ramps from 0 V, every corner | at least 8.5, at most 11.5 | 9.3938 | dB | ss_hot | 9.3938 | 9.9361 | met on the schematic |
-| Verilog-A model against transistors, worst gain error over all codes | at most 0.3 | 0.0001 | dB | tt | 0.0001 | 0.0001 | met on the schematic |
-| Stretch: IM3, tones at 19 and 21 MHz, 150 mVppd each at the output (model), worst code | at most -50 | -55.81 | dBc | tt | -55.81 | -55.81 | met on the schematic (stretch) |
+| Phase margin of the replica loop that sets the gate level | at least 50 | 62.055 | deg | ss_cold | 62.055 | 68.749 | met on the schematic |
+| Output common mode within 0.9 V +/- 60 mV, worst over all codes | at most 60 | 11.114 | mV | ff_hot | 1.3575 | 11.114 | met on the schematic |
+| Output common mode within 0.9 V +/- 60 mV, codes 0 and 12, every mismatch sample | at most 60 | 24.352 | mV | tt sample 11 | 0.23175 | 24.352 | met on the schematic |
+| Supply current, worst over codes, from a transient | at most 2.8 | 2.2076 | mA | tt | 2.2076 | 2.2076 | met on the schematic |
+| Untrimmed output offset, sigma over mismatch samples (reported, does not gate) | no limit | 8.1067 | mV | tt, sigma of 30 samples | 8.1067 | 8.1067 | measured on the schematic (stretch) |
+| Whole circuit in transient, 20 MHz tone at maximum gain, every corner | at least 8.5, at most 11.5 | 9.2318 | dB | ss_hot | 9.2318 | 9.865 | met on the schematic |
+| Whole circuit in transient, gain stepped through all 13 codes by its pins, worst step error | at most 0.3 | 0.1253 | dB | tt | 0.1253 | 0.1253 | met on the schematic |
+| Gain at maximum code after the supply ramps from 0 V, every corner | at least 8.5, at most 11.5 | 9.2306 | dB | ss_hot | 9.2306 | 9.8642 | met on the schematic |
+| Verilog-A model against transistors, worst gain error over all codes | at most 0.3 | 0.0003 | dB | tt | 0.0003 | 0.0003 | met on the schematic |
+| Stretch: IM3, tones at 19 and 21 MHz, 150 mVppd each at the output (model), worst code | at most -50 | -55.63 | dBc | tt | -55.63 | -55.63 | met on the schematic (stretch) |
 | Self-checking bench of the gain logic against its reference model: failures | at most 0 | 0 |  | no corner | 0 | 0 | met |
 | Reset test in Icarus: output bits unknown after reset | at most 0 | 0 |  | no corner | 0 | 0 | met |
 | Gain logic through the stock OpenROAD flow: violations after routing | at most 0 | 0 |  | no corner | 0 | 0 | met |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 0.2376 | ns | no corner | 0.2376 | 0.2376 | met |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1933 | ns | no corner | 0.1933 | 0.1933 | met |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 0.1588 | ns | no corner | 0.1588 | 0.1588 | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1308 | ns | no corner | 0.1308 | 0.1308 | met |
+| Residual output offset with the servo settled, larger of codes 0 and 12, every mismatch sample | at most 2 | 1.0153 | mV | tt sample 20 | 0.0153 | 1.0153 | met on the schematic |
+| Offset the servo can return at the output, each sign, every corner | at least 45 | 48.39 | mV | ff_cold | 48.39 | 63.473 | met on the schematic |
+| Servo corner (its loop's unity gain), normal mode, lower of codes 0 and 12 | at least 2 | 4.0194 | kHz | ss_hot | 4.0194 | 7.0576 | met on the schematic |
+| Servo corner, normal mode, higher of codes 0 and 12 | at most 10 | 7.1978 | kHz | ff_cold | 4.1486 | 7.1978 | met on the schematic |
+| Servo corner in fast mode, lower of codes 0 and 12 | at least 60 | 88.551 | kHz | ss_hot | 88.551 | 140.16 | met on the schematic |
+| Servo corner, normal mode, with a 300 mVppd 20 MHz tone at the output | at least 2 | 3.8855 | kHz | ss_hot | 3.8855 | 7.2111 | met on the schematic |
+| Servo corner in fast mode, with a 300 mVppd 20 MHz tone at the output | at least 60 | 87.772 | kHz | ss_hot | 87.772 | 139.05 | met on the schematic |
+| Phase margin of the servo loop, both modes, codes 0 and 12 | at least 60 | 68.793 | deg | ss_cold | 68.793 | 76.405 | met on the schematic |
+| Fast mode: a 45 mV output offset returned to within 1 mV | at most 15 | 20 | us | ss_cold | 3.9412 | 20 | missed on the schematic |
 
 (Written by tools/readme_results.py.)
 <!-- results end -->
 
-That run predates the offset servo (dcoc_en, dcoc_fast, fast and the block agrella_dcoc) and its
-rows, which every sign-off run now makes; the servo's figures so far come from the design runs named
-in `doc/design_review.rst` (R16-R20) and `doc/failures.md` (F28-F32), and the datasheet is remade by
-`make datasheet` from the first whole sign-off run that includes them.
-
-That run's verdict is **SIGNOFF PASS**, with spec 24 of 24 items in 848 s and both stretch rows
-(sfdr_low, im3) met. The three planted faults were caught (faults 3 of 3, 160 s): the load's RL
-string on one output by gain_max, the thermometer shifted by one in the gain logic by logic_bench,
-and a digit dropped from the core's unit counts in the layout script by model_gain. `make check`
-took 1,131 s of wall time and 108.6 CPU-minutes (6,345 s user, 172 s system) on 8 cores, within
-the aims of 30 minutes and 200 CPU-minutes. The table of the CPU time by bench is in
-`doc/design_review.rst`.
+That run's verdict is **SIGNOFF OPEN**: every row is met but the project's own row dcoc_settle
+(fast-mode settling at ss_cold and ss_hot), which stands in `signoff/pending`; the four planted faults
+were caught. It was a local `.ci/run` (exit 0) while other runs shared the machine at its start, and
+every operating point of the servo then fell back on gmin stepping: `make check` took 4,089 s of
+wall time and 451 CPU-minutes, far over the aims of 30 minutes and 200 CPU-minutes. Commit 918b0c1
+adds the servo's operating-point guesses. The datasheet (`doc/datasheet.md`) is made from the same
+run, and its section 9 describes the servo.
 
 The drawn core's own configuration, `signoff run signoff/agrella_core.toml`, passed in the same CI
-run (DRC in both decks, LVS with 706 devices, C extraction with 5,592 fF of wiring, and the planted
+run of b3af199, with the servo's schematic in its decks (DRC in both decks, LVS with 706 devices, C extraction with 5,592 fF of wiring, and the planted
 layout fault caught by LVS). Its area is 54,233 um2 (208.22 x 260.46 um), read from the GDS of
 commit caad575.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB bandwidth at maximum gain, every corner, with the core drawn and extracted | at least 100 | 134.33 | MHz | ss_hot | 134.33 | 210.06 | met |
+| -3 dB bandwidth at maximum gain, every corner, with the core drawn and extracted | at least 100 | 132.15 | MHz | ss_hot | 132.15 | 205.32 | met |
 
 
 ## Pins
