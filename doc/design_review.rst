@@ -167,6 +167,11 @@ The findings are listed in the order they were raised.
      - serious
      - Operating-point guesses, KLU on ac and transients, step limits only where figures are read, one SFDR code a run, the mismatch rows on the short dc bench (section 2)
      - The closing CI run (section 2 and the README). CI run of commit b65f3ba in a fresh clone on 8 cores: ``make check`` 1,159 s of wall time and 110.9 CPU-minutes (was 71-76 minutes and ~450 CPU-minutes)
+   * - R24
+     - Documents: the model's usage line lacks the servo pins; transistor rows read as schematic; 20 us stands as settling at ss
+     - lesser
+     - Usage line from the model's pins; a source column; "not within 20" with the mV left
+     - tests/test_datasheet.py, tests/test_readme_results.py
 
 2. Sign-off time (R23)
 =====================

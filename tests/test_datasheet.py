@@ -182,7 +182,7 @@ def _tree(tmp_path):
     """A clean git tree with the files that the generator reads from the project."""
     tree = tmp_path / "tree"
     for rel in ("signoff/agrella.limits.toml", "signoff/agrella.toml", "netlist/agrella.spice",
-                "rtl/agrella_gainctl.sv"):
+                "rtl/agrella_gainctl.sv", "model/agrella_model.spice"):
         (tree / rel).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / rel, tree / rel)
     for args in (["init", "-q"], ["add", "-A"],
@@ -219,7 +219,8 @@ def _run(tmp_path, order=1):
     for c in CORNERS:
         _log(spec / "dcoc_loop" / c, {"range_mv": 50 + CORNERS.index(c), "fhp_low_khz": 4.0,
                                       "fhp_high_khz": 5.0, "fhp_fast_khz": 120.0, "fhp_tone_khz": 3.9,
-                                      "pm_deg": 75.0, "settle_fast_us": 8.0})
+                                      "pm_deg": 75.0, "settle_fast_us": 8.0,
+                                      "offset_end_fast_mv": 0.2})
         _log(spec / "startup" / c, {"settle_us": 5.5, "offset_settle_us": 7.25})
     for k, r in enumerate([0.5, 1.5, 1.0][::order], start=1):
         _log(spec / "dcoc" / f"tt_sample_{k}", {"residual_mv": r})
@@ -270,9 +271,40 @@ def test_generator_on_a_synthetic_run(tmp_path, order):
     assert "| ff_hot | 54.0 | 4.00 | 5.00 | 120.0 | 3.90 | 75.0 | 8.00 | 5.50 | 7.25 |" in md
     assert "sigma of 0.50 mV and reaches 1.50 mV" in md
     assert "high for 2500 cycles (10 us)" in md and "| dcoc_residual | " in md
+    # what made each figure; the logic and flow rows have no corner
+    src = "extracted core, other blocks schematic"
+    assert f"| 8.5 | dB | tt | {src} | met on the schematic |" in md
+    assert "| ss_hot | model | met on the schematic |" in md  # im3 (stretch)
+    assert "| ss_hot | model against the extracted core | " in md  # model_gain
+    assert "| at least 0 | 0 | ns |  | OpenROAD flow | " in md and "|  | Icarus | " in md
+    assert "| dcoc_settle | " in md and f"| 16 | us | ss_hot | {src} | " in md
+    # the model's usage line has every pin of its wrapper
+    assert "Xdut vdd 0 inp inn outp outn ibias g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 dcoc_en dcoc_fast fast agrella" in md
     for png in ("gain_freq.png", "steps.png", "sfdr.png", "noise.png"):
         p = tmp_path / "out" / "plots" / png
         assert p.is_file() and 2_000 < p.stat().st_size < 100_000, png
+
+
+def test_a_settling_that_never_settles(tmp_path):
+    tree = _tree(tmp_path)
+    run, core = _run(tmp_path)
+    # at ss_hot the offset is still 2.38 mV out at the run's end (20 us), which the bench prints as
+    # the settling time; ss_cold settles at 8 us with 0.2 mV left
+    loop = {"range_mv": 52, "fhp_low_khz": 4.0, "fhp_high_khz": 5.0, "fhp_fast_khz": 120.0,
+            "fhp_tone_khz": 3.9, "pm_deg": 75.0}
+    _log(run / "spec" / "dcoc_loop" / "ss_hot", {**loop, "settle_fast_us": 20.0, "offset_end_fast_mv": 2.38})
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("dcoc_settle,ss_hot,16", "dcoc_settle,ss_hot,20"))
+    r, md = _generate(tmp_path, tree, run, core)
+    assert r.returncode == 0, r.stderr
+    assert "| ss_hot | 52.0 | 4.00 | 5.00 | 120.0 | 3.90 | 75.0 | not within 20 (2.38 mV left) |" in md
+    assert "| 75.0 | 8.00 | 5.50 | 7.25 |" in md
+    assert "| at most 15 | more than 20 | us | ss_hot | " in md
+    # a settling run that printed no offset at its end fails
+    _log(run / "spec" / "dcoc_loop" / "ss_hot", {**loop, "settle_fast_us": 20.0})
+    (tmp_path / "out" / "datasheet.md").unlink()
+    r, md = _generate(tmp_path, tree, run, core)
+    assert r.returncode == 1 and "offset_end_fast_mv" in r.stderr and not md
 
 
 def test_a_modified_tree_fails(tmp_path):

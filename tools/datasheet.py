@@ -21,6 +21,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spectrum import read_raw, select_plot  # noqa: E402
+from figure_source import (FIGURE_LINE, SourceError, has_corner, left_over,  # noqa: E402
+                           load_config, source)
 
 TOOL = "tools/datasheet.py"
 NCODES = 13
@@ -113,9 +115,6 @@ def read_table(path) -> dict[str, str]:
     return {r[row]: r[status] for r in rows[2:]}
 
 
-_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-
-
 def read_figures(folder) -> dict[str, float]:
     """The 'name = number' lines of a bench run's logs (a deck's run.log and post.log, a command
     bench's command.log); the last print counts."""
@@ -126,7 +125,7 @@ def read_figures(folder) -> dict[str, float]:
     figs = {}
     for f in logs:
         for ln in f.read_text(errors="replace").splitlines():
-            m = _FIGURE.match(ln)
+            m = FIGURE_LINE.match(ln)
             if m:
                 figs[m.group(1)] = float(m.group(2))
     return figs
@@ -256,6 +255,10 @@ class Sheet:
         self.plots = Path(args.plots)
         self.lines: list[str] = []
         self.limits = read_limits(self.root / "signoff" / "agrella.limits.toml")
+        try:
+            self.config = load_config(self.root / "signoff" / "agrella.toml")
+        except SourceError as exc:
+            raise DatasheetError(str(exc)) from None
         self.corners = [c["name"] for c in self.limits["corners"]]
         self.values = read_values(self.run / "spec" / "values.csv")
         self.status = read_table(self.run / "spec" / "table.md")
@@ -366,11 +369,13 @@ class Sheet:
             wv = worst(vals, spec)
             label = name + (" (stretch)" if spec.get("stretch") else "")
             rows.append([label, spec["about"], limit_text(spec), f"{wv.value:.5g}",
-                         spec.get("unit", ""), wv.where, status])
+                         spec.get("unit", ""), wv.where if has_corner(spec) else "",
+                         source(spec, self.config), status])
         self.w("## 4. Electrical characteristics", "")
         self.table("Each row gives the worst figure over the corners and samples that it names, "
-                   "and where it fell.", ["row", "condition", "limit", "worst", "unit", "where",
-                                          "status"], rows)
+                   "and where it fell; the logic and flow rows have no corner. The source says what "
+                   "made the figure. The status is signoff's own wording.",
+                   ["row", "condition", "limit", "worst", "unit", "where", "source", "status"], rows)
 
     def gain(self):
         gains = {}
@@ -506,33 +511,36 @@ class Sheet:
         self.w("With dcoc_en low the injection and its partners are off and the integrator is held "
                "at zero correction. The gate switches close only at wake-up, because closing them "
                "on a gain change would cut the input's low frequencies and release them as a step.", "")
+        own = [sp for sp in self.config["spec"] if sp.get("name", "").startswith("dcoc_")]
+        if not own:
+            raise DatasheetError("signoff/agrella.toml: no dcoc_ row")
+        settle = next((sp for sp in own if sp["figure"] == "dcoc_loop.settle_fast_us"), None)
+        if settle is None:
+            raise DatasheetError("signoff/agrella.toml: no row on dcoc_loop.settle_fast_us")
         rows = []
         for c in self.corners:
             loop, up = self.figs("dcoc_loop", c), self.figs("startup", c)
+            t = need(loop, "settle_fast_us", c)
+            left = self.left(settle, loop)
             rows.append([c] + [f"{need(loop, n, c):.{d}f}" for n, d in (
                 ("range_mv", 1), ("fhp_low_khz", 2), ("fhp_high_khz", 2), ("fhp_fast_khz", 1),
-                ("fhp_tone_khz", 2), ("pm_deg", 1), ("settle_fast_us", 2))]
+                ("fhp_tone_khz", 2), ("pm_deg", 1))]
+                + [f"{t:.2f}" if left is None else f"not within {t:g} ({left:.2f} mV left)"]
                 + [f"{need(up, n, c):.2f}" for n in ("settle_us", "offset_settle_us")])
         self.table("The servo loop at each corner (dcoc_loop and startup benches): the offset it can "
                    "return, its corner in normal mode over codes 0 and 12, in fast mode, and in "
                    "normal mode with a 300 mVppd 20 MHz tone at the output, its phase margin, the "
                    "time a 45 mV offset takes to come within 1 mV in fast mode, and the wake-up "
                    "times from the supply ramp of the gates (within 5 mV) and of the offset "
-                   "(within 2 mV).", ["corner", "range (mV)", "f_hp low (kHz)", "f_hp high (kHz)",
-                                      "f_hp fast (kHz)", "f_hp tone (kHz)", "margin (deg)",
-                                      "fast settling (us)", "gates (us)", "offset (us)"], rows)
+                   "(within 2 mV). Where the offset never comes within 1 mV, the run's end is "
+                   "given with what is left there.",
+                   ["corner", "range (mV)", "f_hp low (kHz)", "f_hp high (kHz)", "f_hp fast (kHz)",
+                    "f_hp tone (kHz)", "margin (deg)", "fast settling (us)", "gates (us)",
+                    "offset (us)"], rows)
         res = np.array([need(read_figures(p), "residual_mv", p) for p in self.samples("dcoc")])
         self.w(f"Over {len(res)} mismatch samples at tt the residual offset (the larger of codes 0 and "
                f"12) has a sigma of {res.std(ddof=1):.2f} mV and reaches {res.max():.2f} mV at worst, "
                "against the untrimmed offset of section 8.", "")
-        path = self.root / "signoff" / "agrella.toml"
-        try:
-            own = [sp for sp in tomllib.loads(path.read_text()).get("spec", [])
-                   if sp.get("name", "").startswith("dcoc_")]
-        except (OSError, tomllib.TOMLDecodeError) as exc:
-            raise DatasheetError(f"{path}: {exc}") from None
-        if not own:
-            raise DatasheetError(f"{path}: no dcoc_ row")
         rows = []
         for spec in own:
             name = spec["name"]
@@ -541,10 +549,20 @@ class Sheet:
             if not vals or status is None:
                 raise DatasheetError(f"values.csv or table.md: no result for row {name}")
             wv = worst(vals, spec)
-            rows.append([name, spec["about"], limit_text(spec), f"{wv.value:.4g}",
-                         spec.get("unit", ""), wv.where, status])
+            left = (self.left(spec, self.figs(spec["figure"].split(".", 1)[0], wv.where))
+                    if spec is settle else None)
+            rows.append([name, spec["about"], limit_text(spec),
+                         f"{wv.value:.4g}" if left is None else f"more than {wv.value:.4g}",
+                         spec.get("unit", ""), wv.where, source(spec, self.config), status])
         self.table("The servo's rows are the project's own, held like the others.",
-                   ["row", "condition", "limit", "worst", "unit", "where", "status"], rows)
+                   ["row", "condition", "limit", "worst", "unit", "where", "source", "status"], rows)
+
+    @staticmethod
+    def left(spec, figs):
+        try:
+            return left_over(spec, figs)
+        except SourceError as exc:
+            raise DatasheetError(str(exc)) from None
 
     def layout(self):
         self.w("## 10. Drawn core", "", "Figure 5 shows the drawn core (layout/agrella_core.tcl), "
@@ -564,13 +582,14 @@ class Sheet:
         card = self.bench("model", "tt") / "agrella_fit.spice"
         if not card.is_file():
             raise DatasheetError(f"{card}: missing")
+        pins = ["0" if p == "vss" else p for p in read_ports(self.root / "model" / "agrella_model.spice")]
         self.w("## 11. Verilog-A model", "",
                "The model (model/agrella.va, compiled by `make model`) stands for the whole amplifier "
                "with the top level's pins. The model bench fits its card from block simulations at "
                "each corner. It is used in a deck as follows.", "", "```", ".control",
                "pre_osdi build/model/agrella.osdi", ".endc", ".include model/agrella_model.spice",
                ".include agrella_fit.spice",
-               "Xdut vdd 0 inp inn outp outn ibias g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 agrella",
+               "Xdut " + " ".join(pins) + " agrella",
                "```", "", "The card fitted at tt is this.", "", "```",
                *card.read_text().rstrip("\n").splitlines(), "```", "")
 

@@ -38,46 +38,46 @@ w(0) = 0.2512; segment k carries 10^(-(k-1)/20) - 10^(-k/20) of the output curre
 ## Results
 
 <!-- results start -->
-The table below is the sign-off run of commit b3af199 (2026-12-24), run whole in a fresh clone by `.ci/run`. The drawn core was simulated as its extraction and the other six blocks as their schematics. "Where" names the corner or sample of the worst figure. The logic and flow rows have no corner, and signoff's status says a plain "met" for them.
+The table below is the sign-off run of commit b3af199 (2026-12-24), run whole in a fresh clone by `.ci/run`. "Source" says what made each figure: the transistor benches simulated the drawn core as its extraction and the other blocks as their schematics; the model rows ran the Verilog-A model, the logic rows Icarus and the flow rows the stock OpenROAD flow. "Where" names the corner or sample of the worst figure; the logic and flow rows have no corner. "Status" is signoff's own wording, which is a plain "met" for the logic and flow rows.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Maximum gain, 10 +/- 1.5 dB, every corner | at least 8.5, at most 11.5 | 9.4261 | dB | ss_hot | 9.4261 | 9.9904 | met on the schematic |
-| Smallest 1 dB step over all codes (monotonic), every corner | at least 0.7 | 0.87402 | dB | ss_hot | 0.87402 | 0.8802 | met on the schematic |
-| Largest 1 dB step over all codes, every corner | at most 1.3 | 1.0489 | dB | ff_hot | 1.0407 | 1.0489 | met on the schematic |
-| Smallest step over all codes, every mismatch sample | at least 0.7 | 0.86059 | dB | tt sample 21 | 0.86059 | 0.88451 | met on the schematic |
-| Largest step over all codes, every mismatch sample | at most 1.3 | 1.0547 | dB | tt sample 4 | 1.0346 | 1.0547 | met on the schematic |
-| -3 dB bandwidth at maximum gain, every corner | at least 100 | 132.15 | MHz | ss_hot | 132.15 | 205.32 | met on the schematic |
-| SFDR, 20 MHz tone, 300 mVppd out, top, middle and bottom codes, every corner | at least 42 | 50.743 | dBc | ff_hot code=0 | 50.743 | 82.889 | met on the schematic |
-| SFDR, 20 MHz tone, 300 mVppd out, every code, typical | at least 42 | 53.606 | dBc | tt code=0 | 53.606 | 82.011 | met on the schematic |
-| Stretch: SFDR at the lowest code | at least 48 | 50.743 | dBc | ff_hot code=0 | 50.743 | 54.201 | met on the schematic (stretch) |
-| Input-referred noise at 10 MHz, maximum gain, ss and 85 C | at most 20 | 17.715 | nV/rtHz | ss_hot | 17.715 | 17.715 | met on the schematic |
-| Phase margin of the common-mode loop, least over all codes | at least 50 | 74.585 | deg | ff_cold | 74.585 | 102.97 | met on the schematic |
-| Phase margin of the follower loop, least over all codes | at least 50 | 75.402 | deg | ss_cold | 75.402 | 80.195 | met on the schematic |
-| Phase margin of the replica loop that sets the gate level | at least 50 | 62.055 | deg | ss_cold | 62.055 | 68.749 | met on the schematic |
-| Output common mode within 0.9 V +/- 60 mV, worst over all codes | at most 60 | 11.114 | mV | ff_hot | 1.3575 | 11.114 | met on the schematic |
-| Output common mode within 0.9 V +/- 60 mV, codes 0 and 12, every mismatch sample | at most 60 | 24.352 | mV | tt sample 11 | 0.23175 | 24.352 | met on the schematic |
-| Supply current, worst over codes, from a transient | at most 2.8 | 2.2076 | mA | tt | 2.2076 | 2.2076 | met on the schematic |
-| Untrimmed output offset, sigma over mismatch samples (reported, does not gate) | no limit | 8.1067 | mV | tt, sigma of 30 samples | 8.1067 | 8.1067 | measured on the schematic (stretch) |
-| Whole circuit in transient, 20 MHz tone at maximum gain, every corner | at least 8.5, at most 11.5 | 9.2318 | dB | ss_hot | 9.2318 | 9.865 | met on the schematic |
-| Whole circuit in transient, gain stepped through all 13 codes by its pins, worst step error | at most 0.3 | 0.1253 | dB | tt | 0.1253 | 0.1253 | met on the schematic |
-| Gain at maximum code after the supply ramps from 0 V, every corner | at least 8.5, at most 11.5 | 9.2306 | dB | ss_hot | 9.2306 | 9.8642 | met on the schematic |
-| Verilog-A model against transistors, worst gain error over all codes | at most 0.3 | 0.0003 | dB | tt | 0.0003 | 0.0003 | met on the schematic |
-| Stretch: IM3, tones at 19 and 21 MHz, 150 mVppd each at the output (model), worst code | at most -50 | -55.63 | dBc | tt | -55.63 | -55.63 | met on the schematic (stretch) |
-| Self-checking bench of the gain logic against its reference model: failures | at most 0 | 0 |  | no corner | 0 | 0 | met |
-| Reset test in Icarus: output bits unknown after reset | at most 0 | 0 |  | no corner | 0 | 0 | met |
-| Gain logic through the stock OpenROAD flow: violations after routing | at most 0 | 0 |  | no corner | 0 | 0 | met |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 0.1588 | ns | no corner | 0.1588 | 0.1588 | met |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1308 | ns | no corner | 0.1308 | 0.1308 | met |
-| Residual output offset with the servo settled, larger of codes 0 and 12, every mismatch sample | at most 2 | 1.0153 | mV | tt sample 20 | 0.0153 | 1.0153 | met on the schematic |
-| Offset the servo can return at the output, each sign, every corner | at least 45 | 48.39 | mV | ff_cold | 48.39 | 63.473 | met on the schematic |
-| Servo corner (its loop's unity gain), normal mode, lower of codes 0 and 12 | at least 2 | 4.0194 | kHz | ss_hot | 4.0194 | 7.0576 | met on the schematic |
-| Servo corner, normal mode, higher of codes 0 and 12 | at most 10 | 7.1978 | kHz | ff_cold | 4.1486 | 7.1978 | met on the schematic |
-| Servo corner in fast mode, lower of codes 0 and 12 | at least 60 | 88.551 | kHz | ss_hot | 88.551 | 140.16 | met on the schematic |
-| Servo corner, normal mode, with a 300 mVppd 20 MHz tone at the output | at least 2 | 3.8855 | kHz | ss_hot | 3.8855 | 7.2111 | met on the schematic |
-| Servo corner in fast mode, with a 300 mVppd 20 MHz tone at the output | at least 60 | 87.772 | kHz | ss_hot | 87.772 | 139.05 | met on the schematic |
-| Phase margin of the servo loop, both modes, codes 0 and 12 | at least 60 | 68.793 | deg | ss_cold | 68.793 | 76.405 | met on the schematic |
-| Fast mode: a 45 mV output offset returned to within 1 mV | at most 15 | 20 | us | ss_cold | 3.9412 | 20 | missed on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Maximum gain, 10 +/- 1.5 dB, every corner | at least 8.5, at most 11.5 | 9.4261 | dB | ss_hot | 9.4261 | 9.9904 | extracted core, other blocks schematic | met on the schematic |
+| Smallest 1 dB step over all codes (monotonic), every corner | at least 0.7 | 0.87402 | dB | ss_hot | 0.87402 | 0.8802 | extracted core, other blocks schematic | met on the schematic |
+| Largest 1 dB step over all codes, every corner | at most 1.3 | 1.0489 | dB | ff_hot | 1.0407 | 1.0489 | extracted core, other blocks schematic | met on the schematic |
+| Smallest step over all codes, every mismatch sample | at least 0.7 | 0.86059 | dB | tt sample 21 | 0.86059 | 0.88451 | extracted core, other blocks schematic | met on the schematic |
+| Largest step over all codes, every mismatch sample | at most 1.3 | 1.0547 | dB | tt sample 4 | 1.0346 | 1.0547 | extracted core, other blocks schematic | met on the schematic |
+| -3 dB bandwidth at maximum gain, every corner | at least 100 | 132.15 | MHz | ss_hot | 132.15 | 205.32 | extracted core, other blocks schematic | met on the schematic |
+| SFDR, 20 MHz tone, 300 mVppd out, top, middle and bottom codes, every corner | at least 42 | 50.743 | dBc | ff_hot code=0 | 50.743 | 82.889 | extracted core, other blocks schematic | met on the schematic |
+| SFDR, 20 MHz tone, 300 mVppd out, every code, typical | at least 42 | 53.606 | dBc | tt code=0 | 53.606 | 82.011 | extracted core, other blocks schematic | met on the schematic |
+| Stretch: SFDR at the lowest code | at least 48 | 50.743 | dBc | ff_hot code=0 | 50.743 | 54.201 | extracted core, other blocks schematic | met on the schematic (stretch) |
+| Input-referred noise at 10 MHz, maximum gain, ss and 85 C | at most 20 | 17.715 | nV/rtHz | ss_hot | 17.715 | 17.715 | extracted core, other blocks schematic | met on the schematic |
+| Phase margin of the common-mode loop, least over all codes | at least 50 | 74.585 | deg | ff_cold | 74.585 | 102.97 | extracted core, other blocks schematic | met on the schematic |
+| Phase margin of the follower loop, least over all codes | at least 50 | 75.402 | deg | ss_cold | 75.402 | 80.195 | extracted core, other blocks schematic | met on the schematic |
+| Phase margin of the replica loop that sets the gate level | at least 50 | 62.055 | deg | ss_cold | 62.055 | 68.749 | extracted core, other blocks schematic | met on the schematic |
+| Output common mode within 0.9 V +/- 60 mV, worst over all codes | at most 60 | 11.114 | mV | ff_hot | 1.3575 | 11.114 | extracted core, other blocks schematic | met on the schematic |
+| Output common mode within 0.9 V +/- 60 mV, codes 0 and 12, every mismatch sample | at most 60 | 24.352 | mV | tt sample 11 | 0.23175 | 24.352 | extracted core, other blocks schematic | met on the schematic |
+| Supply current, worst over codes, from a transient | at most 2.8 | 2.2076 | mA | tt | 2.2076 | 2.2076 | extracted core, other blocks schematic | met on the schematic |
+| Untrimmed output offset, sigma over mismatch samples (reported, does not gate) | no limit | 8.1067 | mV | tt, sigma of 30 samples | 8.1067 | 8.1067 | extracted core, other blocks schematic | measured on the schematic (stretch) |
+| Whole circuit in transient, 20 MHz tone at maximum gain, every corner | at least 8.5, at most 11.5 | 9.2318 | dB | ss_hot | 9.2318 | 9.865 | extracted core, other blocks schematic | met on the schematic |
+| Whole circuit in transient, gain stepped through all 13 codes by its pins, worst step error | at most 0.3 | 0.1253 | dB | tt | 0.1253 | 0.1253 | extracted core, other blocks schematic | met on the schematic |
+| Gain at maximum code after the supply ramps from 0 V, every corner | at least 8.5, at most 11.5 | 9.2306 | dB | ss_hot | 9.2306 | 9.8642 | extracted core, other blocks schematic | met on the schematic |
+| Verilog-A model against transistors, worst gain error over all codes | at most 0.3 | 0.0003 | dB | tt | 0.0003 | 0.0003 | model against the extracted core | met on the schematic |
+| Stretch: IM3, tones at 19 and 21 MHz, 150 mVppd each at the output (model), worst code | at most -50 | -55.63 | dBc | tt | -55.63 | -55.63 | model | met on the schematic (stretch) |
+| Self-checking bench of the gain logic against its reference model: failures | at most 0 | 0 |  | no corner | 0 | 0 | Icarus | met |
+| Reset test in Icarus: output bits unknown after reset | at most 0 | 0 |  | no corner | 0 | 0 | Icarus | met |
+| Gain logic through the stock OpenROAD flow: violations after routing | at most 0 | 0 |  | no corner | 0 | 0 | OpenROAD flow | met |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 0.1588 | ns | no corner | 0.1588 | 0.1588 | OpenROAD flow | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1308 | ns | no corner | 0.1308 | 0.1308 | OpenROAD flow | met |
+| Residual output offset with the servo settled, larger of codes 0 and 12, every mismatch sample | at most 2 | 1.0153 | mV | tt sample 20 | 0.0153 | 1.0153 | extracted core, other blocks schematic | met on the schematic |
+| Offset the servo can return at the output, each sign, every corner | at least 45 | 48.39 | mV | ff_cold | 48.39 | 63.473 | extracted core, other blocks schematic | met on the schematic |
+| Servo corner (its loop's unity gain), normal mode, lower of codes 0 and 12 | at least 2 | 4.0194 | kHz | ss_hot | 4.0194 | 7.0576 | extracted core, other blocks schematic | met on the schematic |
+| Servo corner, normal mode, higher of codes 0 and 12 | at most 10 | 7.1978 | kHz | ff_cold | 4.1486 | 7.1978 | extracted core, other blocks schematic | met on the schematic |
+| Servo corner in fast mode, lower of codes 0 and 12 | at least 60 | 88.551 | kHz | ss_hot | 88.551 | 140.16 | extracted core, other blocks schematic | met on the schematic |
+| Servo corner, normal mode, with a 300 mVppd 20 MHz tone at the output | at least 2 | 3.8855 | kHz | ss_hot | 3.8855 | 7.2111 | extracted core, other blocks schematic | met on the schematic |
+| Servo corner in fast mode, with a 300 mVppd 20 MHz tone at the output | at least 60 | 87.772 | kHz | ss_hot | 87.772 | 139.05 | extracted core, other blocks schematic | met on the schematic |
+| Phase margin of the servo loop, both modes, codes 0 and 12 | at least 60 | 68.793 | deg | ss_cold | 68.793 | 76.405 | extracted core, other blocks schematic | met on the schematic |
+| Fast mode: a 45 mV output offset returned to within 1 mV | at most 15 | more than 20 | us | ss_cold | 3.9412 | more than 20 | extracted core, other blocks schematic | missed on the schematic |
 
 (Written by tools/readme_results.py.)
 <!-- results end -->
@@ -216,7 +216,9 @@ above.
 - Python 3 with numpy, scipy, matplotlib and pytest (`requirements.txt`); `tools/spectrum.py`
   (SFDR, IM3, gain and steps from ngspice raw files), `tools/noise_report.py` (largest noise
   contributors), `tools/model_fit.py` and `tools/model_bench.py` (the model's fit and bench),
-  `tools/imd.py` (the imd bench and make imd), `tools/datasheet.py` (the datasheet).
+  `tools/imd.py` (the imd bench and make imd), `tools/datasheet.py` (the datasheet),
+  `tools/readme_results.py` (the results table above) and `tools/figure_source.py` (what made
+  each row's figure, for both).
 - `.ci/run` installs what it can and checks for the rest, then runs `make check`.
 
 ## Layout of the repository

@@ -53,37 +53,37 @@ The benches drive the input from 200 ohm differential at 0.9 V common mode, load
 
 ## 4. Electrical characteristics
 
-Each row gives the worst figure over the corners and samples that it names, and where it fell.
+Each row gives the worst figure over the corners and samples that it names, and where it fell; the logic and flow rows have no corner. The source says what made the figure. The status is signoff's own wording.
 
-| row | condition | limit | worst | unit | where | status |
-|---|---|---|---|---|---|---|
-| gain_max | Maximum gain, 10 +/- 1.5 dB, every corner | at least 8.5, at most 11.5 | 9.4261 | dB | ss_hot | met on the schematic |
-| step_min | Smallest 1 dB step over all codes (monotonic), every corner | at least 0.7 | 0.87402 | dB | ss_hot | met on the schematic |
-| step_max | Largest 1 dB step over all codes, every corner | at most 1.3 | 1.0489 | dB | ff_hot | met on the schematic |
-| step_min_mc | Smallest step over all codes, every mismatch sample | at least 0.7 | 0.86059 | dB | tt sample 21 | met on the schematic |
-| step_max_mc | Largest step over all codes, every mismatch sample | at most 1.3 | 1.0547 | dB | tt sample 4 | met on the schematic |
-| bw | -3 dB bandwidth at maximum gain, every corner | at least 100 | 132.15 | MHz | ss_hot | met on the schematic |
-| sfdr | SFDR, 20 MHz tone, 300 mVppd out, top, middle and bottom codes, every corner | at least 42 | 50.743 | dBc | ff_hot code=0 | met on the schematic |
-| sfdr_codes | SFDR, 20 MHz tone, 300 mVppd out, every code, typical | at least 42 | 53.606 | dBc | tt code=0 | met on the schematic |
-| sfdr_low (stretch) | Stretch: SFDR at the lowest code | at least 48 | 50.743 | dBc | ff_hot code=0 | met on the schematic (stretch) |
-| noise | Input-referred noise at 10 MHz, maximum gain, ss and 85 C | at most 20 | 17.715 | nV/rtHz | ss_hot | met on the schematic |
-| pm_cm | Phase margin of the common-mode loop, least over all codes | at least 50 | 74.585 | deg | ff_cold | met on the schematic |
-| pm_follower | Phase margin of the follower loop, least over all codes | at least 50 | 75.402 | deg | ss_cold | met on the schematic |
-| pm_replica | Phase margin of the replica loop that sets the gate level | at least 50 | 62.055 | deg | ss_cold | met on the schematic |
-| vocm | Output common mode within 0.9 V +/- 60 mV, worst over all codes | at most 60 | 11.114 | mV | ff_hot | met on the schematic |
-| vocm_mc | Output common mode within 0.9 V +/- 60 mV, codes 0 and 12, every mismatch sample | at most 60 | 24.352 | mV | tt sample 11 | met on the schematic |
-| idd | Supply current, worst over codes, from a transient | at most 2.8 | 2.2076 | mA | tt | met on the schematic |
-| offset (stretch) | Untrimmed output offset, sigma over mismatch samples (reported, does not gate) | no limit | 8.1067 | mV | tt, sigma of 30 samples | measured on the schematic (stretch) |
-| function | Whole circuit in transient, 20 MHz tone at maximum gain, every corner | at least 8.5, at most 11.5 | 9.2318 | dB | ss_hot | met on the schematic |
-| function_codes | Whole circuit in transient, gain stepped through all 13 codes by its pins, worst step error | at most 0.3 | 0.1253 | dB | tt | met on the schematic |
-| startup | Gain at maximum code after the supply ramps from 0 V, every corner | at least 8.5, at most 11.5 | 9.2306 | dB | ss_hot | met on the schematic |
-| model_gain | Verilog-A model against transistors, worst gain error over all codes | at most 0.3 | 0.0003 | dB | tt | met on the schematic |
-| im3 (stretch) | Stretch: IM3, tones at 19 and 21 MHz, 150 mVppd each at the output (model), worst code | at most -50 | -55.63 | dBc | tt | met on the schematic (stretch) |
-| logic_bench | Self-checking bench of the gain logic against its reference model: failures | at most 0 | 0 |  | tt | met |
-| logic_reset | Reset test in Icarus: output bits unknown after reset | at most 0 | 0 |  | tt | met |
-| flow_drc | Gain logic through the stock OpenROAD flow: violations after routing | at most 0 | 0 |  | tt | met |
-| flow_setup | Worst setup slack at slow and fast corners, 5% derate | at least 0 | 0.1588 | ns | tt | met |
-| flow_hold | Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1308 | ns | tt | met |
+| row | condition | limit | worst | unit | where | source | status |
+|---|---|---|---|---|---|---|---|
+| gain_max | Maximum gain, 10 +/- 1.5 dB, every corner | at least 8.5, at most 11.5 | 9.4261 | dB | ss_hot | extracted core, other blocks schematic | met on the schematic |
+| step_min | Smallest 1 dB step over all codes (monotonic), every corner | at least 0.7 | 0.87402 | dB | ss_hot | extracted core, other blocks schematic | met on the schematic |
+| step_max | Largest 1 dB step over all codes, every corner | at most 1.3 | 1.0489 | dB | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| step_min_mc | Smallest step over all codes, every mismatch sample | at least 0.7 | 0.86059 | dB | tt sample 21 | extracted core, other blocks schematic | met on the schematic |
+| step_max_mc | Largest step over all codes, every mismatch sample | at most 1.3 | 1.0547 | dB | tt sample 4 | extracted core, other blocks schematic | met on the schematic |
+| bw | -3 dB bandwidth at maximum gain, every corner | at least 100 | 132.15 | MHz | ss_hot | extracted core, other blocks schematic | met on the schematic |
+| sfdr | SFDR, 20 MHz tone, 300 mVppd out, top, middle and bottom codes, every corner | at least 42 | 50.743 | dBc | ff_hot code=0 | extracted core, other blocks schematic | met on the schematic |
+| sfdr_codes | SFDR, 20 MHz tone, 300 mVppd out, every code, typical | at least 42 | 53.606 | dBc | tt code=0 | extracted core, other blocks schematic | met on the schematic |
+| sfdr_low (stretch) | Stretch: SFDR at the lowest code | at least 48 | 50.743 | dBc | ff_hot code=0 | extracted core, other blocks schematic | met on the schematic (stretch) |
+| noise | Input-referred noise at 10 MHz, maximum gain, ss and 85 C | at most 20 | 17.715 | nV/rtHz | ss_hot | extracted core, other blocks schematic | met on the schematic |
+| pm_cm | Phase margin of the common-mode loop, least over all codes | at least 50 | 74.585 | deg | ff_cold | extracted core, other blocks schematic | met on the schematic |
+| pm_follower | Phase margin of the follower loop, least over all codes | at least 50 | 75.402 | deg | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| pm_replica | Phase margin of the replica loop that sets the gate level | at least 50 | 62.055 | deg | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| vocm | Output common mode within 0.9 V +/- 60 mV, worst over all codes | at most 60 | 11.114 | mV | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| vocm_mc | Output common mode within 0.9 V +/- 60 mV, codes 0 and 12, every mismatch sample | at most 60 | 24.352 | mV | tt sample 11 | extracted core, other blocks schematic | met on the schematic |
+| idd | Supply current, worst over codes, from a transient | at most 2.8 | 2.2076 | mA | tt | extracted core, other blocks schematic | met on the schematic |
+| offset (stretch) | Untrimmed output offset, sigma over mismatch samples (reported, does not gate) | no limit | 8.1067 | mV | tt, sigma of 30 samples | extracted core, other blocks schematic | measured on the schematic (stretch) |
+| function | Whole circuit in transient, 20 MHz tone at maximum gain, every corner | at least 8.5, at most 11.5 | 9.2318 | dB | ss_hot | extracted core, other blocks schematic | met on the schematic |
+| function_codes | Whole circuit in transient, gain stepped through all 13 codes by its pins, worst step error | at most 0.3 | 0.1253 | dB | tt | extracted core, other blocks schematic | met on the schematic |
+| startup | Gain at maximum code after the supply ramps from 0 V, every corner | at least 8.5, at most 11.5 | 9.2306 | dB | ss_hot | extracted core, other blocks schematic | met on the schematic |
+| model_gain | Verilog-A model against transistors, worst gain error over all codes | at most 0.3 | 0.0003 | dB | tt | model against the extracted core | met on the schematic |
+| im3 (stretch) | Stretch: IM3, tones at 19 and 21 MHz, 150 mVppd each at the output (model), worst code | at most -50 | -55.63 | dBc | tt | model | met on the schematic (stretch) |
+| logic_bench | Self-checking bench of the gain logic against its reference model: failures | at most 0 | 0 |  |  | Icarus | met |
+| logic_reset | Reset test in Icarus: output bits unknown after reset | at most 0 | 0 |  |  | Icarus | met |
+| flow_drc | Gain logic through the stock OpenROAD flow: violations after routing | at most 0 | 0 |  |  | OpenROAD flow | met |
+| flow_setup | Worst setup slack at slow and fast corners, 5% derate | at least 0 | 0.1588 | ns |  | OpenROAD flow | met |
+| flow_hold | Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1308 | ns |  | OpenROAD flow | met |
 
 ## 5. Gain and steps
 
@@ -189,13 +189,13 @@ The gain logic drives the servo pins as follows (windows counted at 250 MHz).
 
 With dcoc_en low the injection and its partners are off and the integrator is held at zero correction. The gate switches close only at wake-up, because closing them on a gain change would cut the input's low frequencies and release them as a step.
 
-The servo loop at each corner (dcoc_loop and startup benches): the offset it can return, its corner in normal mode over codes 0 and 12, in fast mode, and in normal mode with a 300 mVppd 20 MHz tone at the output, its phase margin, the time a 45 mV offset takes to come within 1 mV in fast mode, and the wake-up times from the supply ramp of the gates (within 5 mV) and of the offset (within 2 mV).
+The servo loop at each corner (dcoc_loop and startup benches): the offset it can return, its corner in normal mode over codes 0 and 12, in fast mode, and in normal mode with a 300 mVppd 20 MHz tone at the output, its phase margin, the time a 45 mV offset takes to come within 1 mV in fast mode, and the wake-up times from the supply ramp of the gates (within 5 mV) and of the offset (within 2 mV). Where the offset never comes within 1 mV, the run's end is given with what is left there.
 
 | corner | range (mV) | f_hp low (kHz) | f_hp high (kHz) | f_hp fast (kHz) | f_hp tone (kHz) | margin (deg) | fast settling (us) | gates (us) | offset (us) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 58.2 | 5.29 | 5.42 | 110.8 | 5.29 | 72.7 | 4.83 | 5.36 | 11.09 |
-| ss_cold | 63.5 | 6.05 | 6.18 | 120.0 | 5.95 | 68.8 | 20.00 | 6.41 | 11.51 |
-| ss_hot | 60.5 | 4.02 | 4.15 | 88.6 | 3.89 | 74.8 | 20.00 | 6.08 | 14.11 |
+| ss_cold | 63.5 | 6.05 | 6.18 | 120.0 | 5.95 | 68.8 | not within 20 (1.51 mV left) | 6.41 | 11.51 |
+| ss_hot | 60.5 | 4.02 | 4.15 | 88.6 | 3.89 | 74.8 | not within 20 (2.38 mV left) | 6.08 | 14.11 |
 | ff_cold | 48.4 | 7.06 | 7.20 | 140.2 | 7.21 | 70.1 | 3.94 | 4.72 | 8.82 |
 | ff_hot | 51.5 | 4.70 | 4.75 | 96.0 | 4.70 | 76.4 | 7.64 | 4.57 | 11.01 |
 
@@ -203,17 +203,17 @@ Over 30 mismatch samples at tt the residual offset (the larger of codes 0 and 12
 
 The servo's rows are the project's own, held like the others.
 
-| row | condition | limit | worst | unit | where | status |
-|---|---|---|---|---|---|---|
-| dcoc_residual | Residual output offset with the servo settled, larger of codes 0 and 12, every mismatch sample | at most 2 | 1.015 | mV | tt sample 20 | met on the schematic |
-| dcoc_range | Offset the servo can return at the output, each sign, every corner | at least 45 | 48.39 | mV | ff_cold | met on the schematic |
-| dcoc_fhp_low | Servo corner (its loop's unity gain), normal mode, lower of codes 0 and 12 | at least 2 | 4.019 | kHz | ss_hot | met on the schematic |
-| dcoc_fhp_high | Servo corner, normal mode, higher of codes 0 and 12 | at most 10 | 7.198 | kHz | ff_cold | met on the schematic |
-| dcoc_fhp_fast | Servo corner in fast mode, lower of codes 0 and 12 | at least 60 | 88.55 | kHz | ss_hot | met on the schematic |
-| dcoc_fhp_tone | Servo corner, normal mode, with a 300 mVppd 20 MHz tone at the output | at least 2 | 3.885 | kHz | ss_hot | met on the schematic |
-| dcoc_fhp_tone_fast | Servo corner in fast mode, with a 300 mVppd 20 MHz tone at the output | at least 60 | 87.77 | kHz | ss_hot | met on the schematic |
-| dcoc_pm | Phase margin of the servo loop, both modes, codes 0 and 12 | at least 60 | 68.79 | deg | ss_cold | met on the schematic |
-| dcoc_settle | Fast mode: a 45 mV output offset returned to within 1 mV | at most 15 | 20 | us | ss_cold | missed on the schematic |
+| row | condition | limit | worst | unit | where | source | status |
+|---|---|---|---|---|---|---|---|
+| dcoc_residual | Residual output offset with the servo settled, larger of codes 0 and 12, every mismatch sample | at most 2 | 1.015 | mV | tt sample 20 | extracted core, other blocks schematic | met on the schematic |
+| dcoc_range | Offset the servo can return at the output, each sign, every corner | at least 45 | 48.39 | mV | ff_cold | extracted core, other blocks schematic | met on the schematic |
+| dcoc_fhp_low | Servo corner (its loop's unity gain), normal mode, lower of codes 0 and 12 | at least 2 | 4.019 | kHz | ss_hot | extracted core, other blocks schematic | met on the schematic |
+| dcoc_fhp_high | Servo corner, normal mode, higher of codes 0 and 12 | at most 10 | 7.198 | kHz | ff_cold | extracted core, other blocks schematic | met on the schematic |
+| dcoc_fhp_fast | Servo corner in fast mode, lower of codes 0 and 12 | at least 60 | 88.55 | kHz | ss_hot | extracted core, other blocks schematic | met on the schematic |
+| dcoc_fhp_tone | Servo corner, normal mode, with a 300 mVppd 20 MHz tone at the output | at least 2 | 3.885 | kHz | ss_hot | extracted core, other blocks schematic | met on the schematic |
+| dcoc_fhp_tone_fast | Servo corner in fast mode, with a 300 mVppd 20 MHz tone at the output | at least 60 | 87.77 | kHz | ss_hot | extracted core, other blocks schematic | met on the schematic |
+| dcoc_pm | Phase margin of the servo loop, both modes, codes 0 and 12 | at least 60 | 68.79 | deg | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| dcoc_settle | Fast mode: a 45 mV output offset returned to within 1 mV | at most 15 | more than 20 | us | ss_cold | extracted core, other blocks schematic | missed on the schematic |
 
 ## 10. Drawn core
 
@@ -240,7 +240,7 @@ pre_osdi build/model/agrella.osdi
 .endc
 .include model/agrella_model.spice
 .include agrella_fit.spice
-Xdut vdd 0 inp inn outp outn ibias g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 agrella
+Xdut vdd 0 inp inn outp outn ibias g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 dcoc_en dcoc_fast fast agrella
 ```
 
 The card fitted at tt is this.
