@@ -89,7 +89,7 @@ def test_figures_from_run_and_post_logs(tmp_path):
     assert figs["step_3"] == 0.8 and figs["step_7"] == 1.2 and figs["gain_min_db"] == -2
     assert figs["g1m"] == -2.0  # ngspice's padded 'name   =  value' lines count too
     assert figs["sfdr_dbc_code_6"] == 47.5 and figs["sfdr_dbc_code_12"] == 52.193
-    with pytest.raises(ds.DatasheetError):
+    with pytest.raises(ds.SourceError):
         ds.read_figures(tmp_path / "nothing")
 
 

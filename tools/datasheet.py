@@ -21,8 +21,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spectrum import read_raw, select_plot  # noqa: E402
-from figure_source import (FIGURE_LINE, SourceError, has_corner, left_over,  # noqa: E402
-                           load_config, source)
+from figure_source import (SourceError, has_corner, left_over, load_config,  # noqa: E402
+                           read_figures, source)
 
 TOOL = "tools/datasheet.py"
 NCODES = 13
@@ -31,7 +31,7 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 OWN = ("doc/datasheet.md", "doc/plots/")
 
 
-class DatasheetError(Exception):
+class DatasheetError(SourceError):
     """A missing or garbled input: the datasheet is not written."""
 
 
@@ -113,22 +113,6 @@ def read_table(path) -> dict[str, str]:
         raise DatasheetError(f"{path}: garbled line")
     row, status = rows[0].index("Row"), rows[0].index("Status")
     return {r[row]: r[status] for r in rows[2:]}
-
-
-def read_figures(folder) -> dict[str, float]:
-    """The 'name = number' lines of a bench run's logs (a deck's run.log and post.log, a command
-    bench's command.log); the last print counts."""
-    folder = Path(folder)
-    logs = [folder / n for n in ("run.log", "command.log", "post.log") if (folder / n).is_file()]
-    if not logs or logs[0].name == "post.log":
-        raise DatasheetError(f"{folder}: no run.log or command.log")
-    figs = {}
-    for f in logs:
-        for ln in f.read_text(errors="replace").splitlines():
-            m = FIGURE_LINE.match(ln)
-            if m:
-                figs[m.group(1)] = float(m.group(2))
-    return figs
 
 
 def need(figs: dict, name: str, where) -> float:
@@ -255,10 +239,7 @@ class Sheet:
         self.plots = Path(args.plots)
         self.lines: list[str] = []
         self.limits = read_limits(self.root / "signoff" / "agrella.limits.toml")
-        try:
-            self.config = load_config(self.root / "signoff" / "agrella.toml")
-        except SourceError as exc:
-            raise DatasheetError(str(exc)) from None
+        self.config = load_config(self.root / "signoff" / "agrella.toml", self.root)
         self.corners = [c["name"] for c in self.limits["corners"]]
         self.values = read_values(self.run / "spec" / "values.csv")
         self.status = read_table(self.run / "spec" / "table.md")
@@ -521,7 +502,7 @@ class Sheet:
         for c in self.corners:
             loop, up = self.figs("dcoc_loop", c), self.figs("startup", c)
             t = need(loop, "settle_fast_us", c)
-            left = self.left(settle, loop)
+            left = left_over(settle, loop)
             rows.append([c] + [f"{need(loop, n, c):.{d}f}" for n, d in (
                 ("range_mv", 1), ("fhp_low_khz", 2), ("fhp_high_khz", 2), ("fhp_fast_khz", 1),
                 ("fhp_tone_khz", 2), ("pm_deg", 1))]
@@ -549,20 +530,12 @@ class Sheet:
             if not vals or status is None:
                 raise DatasheetError(f"values.csv or table.md: no result for row {name}")
             wv = worst(vals, spec)
-            left = (self.left(spec, self.figs(spec["figure"].split(".", 1)[0], wv.where))
-                    if spec is settle else None)
+            left = left_over(spec, self.figs("dcoc_loop", wv.where)) if spec is settle else None
             rows.append([name, spec["about"], limit_text(spec),
                          f"{wv.value:.4g}" if left is None else f"more than {wv.value:.4g}",
                          spec.get("unit", ""), wv.where, source(spec, self.config), status])
         self.table("The servo's rows are the project's own, held like the others.",
                    ["row", "condition", "limit", "worst", "unit", "where", "source", "status"], rows)
-
-    @staticmethod
-    def left(spec, figs):
-        try:
-            return left_over(spec, figs)
-        except SourceError as exc:
-            raise DatasheetError(str(exc)) from None
 
     def layout(self):
         self.w("## 10. Drawn core", "", "Figure 5 shows the drawn core (layout/agrella_core.tcl), "
@@ -612,7 +585,7 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     try:
         Sheet(args).write(args.out)
-    except (DatasheetError, ValueError, OSError) as exc:
+    except (SourceError, ValueError, OSError) as exc:
         print(f"datasheet.py: error: {exc}", file=sys.stderr)
         return 1
     return 0

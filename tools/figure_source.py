@@ -23,18 +23,36 @@ NOT_TRANSISTORS = {
 NO_CORNER = ("logic", "flow")
 # A settling time that the bench prints as its run's end when the output never came within its
 # band (benches/dcoc_loop.sp): the figure printed beside it with what was left at the end, and
-# the band it is held to, in the same unit.
-UNSETTLED = {"dcoc_loop.settle_fast_us": ("offset_end_fast_mv", 1.0, "mV")}
+# the band it is held to (mV).
+UNSETTLED = {"dcoc_loop.settle_fast_us": ("offset_end_fast_mv", 1.0)}
 
 
 class SourceError(Exception):
-    """A configuration or a row that the source of a figure cannot be read from."""
+    """A configuration, a row or a run's log that a figure cannot be read from."""
 
 
-def load_config(path) -> dict:
+def read_figures(folder) -> dict[str, float]:
+    """The 'name = number' lines of a bench run's logs (a deck's run.log and post.log, a command
+    bench's command.log); the last print counts."""
+    folder = Path(folder)
+    logs = [folder / n for n in ("run.log", "command.log", "post.log") if (folder / n).is_file()]
+    if not logs or logs[0].name == "post.log":
+        raise SourceError(f"{folder}: no run.log or command.log")
+    figs = {}
+    for f in logs:
+        for ln in f.read_text(errors="replace").splitlines():
+            m = FIGURE_LINE.match(ln)
+            if m:
+                figs[m.group(1)] = float(m.group(2))
+    return figs
+
+
+def load_config(path, root=None) -> dict:
     """A sign-off configuration with its included files: its [[spec]] rows, library cells and
-    drawn cells (the [[cell]] entries with a layout)."""
+    drawn cells (the [[cell]] entries with a layout). An include is a path from the project's
+    root, which is the folder above signoff/ unless given."""
     path = Path(path)
+    root = Path(root) if root is not None else path.resolve().parents[1]
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as exc:
@@ -42,7 +60,7 @@ def load_config(path) -> dict:
     specs = list(data.get("spec", []))
     inc = data.get("include")
     for rel in ([inc] if isinstance(inc, str) else inc or []):
-        specs += load_config(path.parents[1] / rel)["spec"]
+        specs += load_config(root / rel, root)["spec"]
     return {"spec": specs, "cells": data.get("library", {}).get("cells", []),
             "drawn": [c["name"] for c in data.get("cell", []) if c.get("layout")]}
 
@@ -75,7 +93,7 @@ def left_over(spec: dict, figs: dict) -> float | None:
     the row is no settling time). figs are the run's 'name = number' figures."""
     if spec["figure"] not in UNSETTLED:
         return None
-    name, band, _unit = UNSETTLED[spec["figure"]]
+    name, band = UNSETTLED[spec["figure"]]
     if name not in figs:
         raise SourceError(f"{spec['name']}: the run printed no {name}")
     return figs[name] if abs(figs[name]) > band else None

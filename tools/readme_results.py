@@ -6,19 +6,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figure_source import (FIGURE_LINE, UNSETTLED, SourceError, bench_of,  # noqa: E402
-                           has_corner, left_over, load_config, source)
+from figure_source import (UNSETTLED, SourceError, bench_of, has_corner,  # noqa: E402
+                           left_over, load_config, read_figures, source)
 
 START, END = "<!-- results start -->", "<!-- results end -->"
-
-
-def run_figures(run: Path, bench: str, where: str) -> dict:
-    """The 'name = number' lines of one run's run.log (the last print counts)."""
-    log = run / "spec" / bench / where.replace(" ", "_") / "run.log"
-    if not log.is_file():
-        raise ValueError(f"{log}: missing")
-    return {m.group(1): float(m.group(2))
-            for m in map(FIGURE_LINE.match, log.read_text(errors="replace").splitlines()) if m}
 
 
 def render(table_text: str, commit: str, date: str, config: dict, run: Path) -> str:
@@ -44,7 +35,8 @@ def render(table_text: str, commit: str, date: str, config: dict, run: Path) -> 
         if not has_corner(spec):
             cells[at["Where"]] = "no corner"
         if spec["figure"] in UNSETTLED and \
-                left_over(spec, run_figures(run, bench_of(spec), cells[at["Where"]])) is not None:
+                left_over(spec, read_figures(run / "spec" / bench_of(spec) / cells[at["Where"]].replace(" ", "_"))) \
+                is not None:
             # the worst run never came within its band: its figure is the run's end
             worst = cells[at["Worst"]]
             cells[at["Worst"]] = f"more than {worst}"
